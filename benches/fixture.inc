@@ -1,0 +1,23 @@
+* fixture
+* ============================================================================
+* fixture.inc  Photodiode, pads, loads and mid-code for the benches
+* ============================================================================
+
+* photodiode and its dummy, cathode node on VDD
+cpd    VDD  INP  200f
+cdummy VDD  INN  200f
+cpadp  INP  0    100f
+cpadn  INN  0    100f
+
+* next-stage load
+cloadp OUTP 0    100f
+cloadn OUTN 0    100f
+
+* DAC at mid-code, comparator idle
+vd5    D5   0    {vdd}
+vd4    D4   0    0
+vd3    D3   0    0
+vd2    D2   0    0
+vd1    D1   0    0
+vd0    D0   0    0
+vstb   STB  0    0

@@ -1,0 +1,66 @@
+jeltia plain common-gate input for comparison
+* ============================================================================
+* plain.sp  Input stage without cross-coupling, gain noise and supply
+* ============================================================================
+
+* KLU breaks .noise in this ngspice, so the sparse solver is asked for
+.options sparse
+
+.include $ROOT/spice/jeltia.spice
+.include $ROOT/benches/fixture.inc
+
+* ----------------------------------------------------------------------------
+* Plain input stage
+* ----------------------------------------------------------------------------
+* tia_input with both Cc removed and each gate tied to VBCG through its RG,
+* every device and size otherwise the same
+.subckt tia_plain VDD VSS INP INN OUTP1 OUTN1 VBN VBCG
+xcgp OUTP1 gatep INP VSS sky130_fd_pr__nfet_01v8 l=0.15 w=16 nf=4 ad=1.16 as=1.74 pd=18.3 ps=27.5
+xcgn OUTN1 gaten INN VSS sky130_fd_pr__nfet_01v8 l=0.15 w=16 nf=4 ad=1.16 as=1.74 pd=18.3 ps=27.5
+xrgp VBCG gatep VSS sky130_fd_pr__res_high_po w=0.35 l=40
+xrgn VBCG gaten VSS sky130_fd_pr__res_high_po w=0.35 l=40
+xrdp VDD OUTP1 VSS sky130_fd_pr__res_high_po w=1.41 l=4.5
+xrdn VDD OUTN1 VSS sky130_fd_pr__res_high_po w=1.41 l=4.5
+xsnp INP VBN srcp VSS sky130_fd_pr__nfet_01v8 l=0.5 w=40 nf=16 ad=5.8 as=6.2 pd=50 ps=54
+xsnn INN VBN srcn VSS sky130_fd_pr__nfet_01v8 l=0.5 w=40 nf=16 ad=5.8 as=6.2 pd=50 ps=54
+xrsp srcp VSS VSS sky130_fd_pr__res_high_po w=2.85 l=5.2
+xrsn srcn VSS VSS sky130_fd_pr__res_high_po w=2.85 l=5.2
+xsref VBN VBN srcr VSS sky130_fd_pr__nfet_01v8 l=0.5 w=2.5 nf=1 ad=0.72 as=0.72 pd=5.6 ps=5.6
+xrsr srcr VSS VSS sky130_fd_pr__res_high_po w=0.35 l=11.5
+xrep VBCG VBCG srep VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.6 ps=2.6
+xrrep srep VSS VSS sky130_fd_pr__res_high_po w=0.35 l=24
+.ends tia_plain
+
+.subckt plain_core VDD VSS INP INN OUTP OUTN D0 D1 D2 D3 D4 D5
+xbias VDD VSS VBP VBN_TIA VBCG VBN_PA VBN_BUF bias
+xtia  VDD VSS INP INN OUTP1 OUTN1 VBN_TIA VBCG tia_plain
+xpa   VDD VSS OUTP1 OUTN1 PAP PAN VBN_PA postamp
+xbuf  VDD VSS PAP PAN OUTP OUTN VBN_BUF buffer
+xdac  VDD VSS D0 D1 D2 D3 D4 D5 INP INN VBP dac
+.ends plain_core
+
+* ----------------------------------------------------------------------------
+* Bench
+* ----------------------------------------------------------------------------
+
+vdd  VDD 0   dc {vdd} ac 0
+iph  VDD INP dc 0 ac 1
+xdut VDD 0 INP INN OUTP OUTN D0 D1 D2 D3 D4 D5 plain_core
+
+.control
+ac dec 40 1e6 1e9
+let zt = mag(v(OUTP) - v(OUTN))
+wrdata zt.txt zt
+
+noise v(OUTP,OUTN) iph dec 40 1e6 1e9
+setplot noise1
+wrdata noise.txt onoise_spectrum
+
+alter iph ac = 0
+alter vdd ac = 1
+ac dec 40 1e6 2e8
+let gain = mag(v(OUTP) - v(OUTN))
+wrdata psr.txt gain
+.endc
+
+.end

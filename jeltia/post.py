@@ -1,0 +1,165 @@
+# ============================================================================
+# post.py  Figures from the files that the benches write
+# ============================================================================
+"""Usage: python3 -m jeltia.post BENCH [options]
+
+Reads the tables that a deck wrote with wrdata in $SIGNOFF_DIR (or --dir)
+and prints its figures as 'name = number'. Exits non-zero when a table is
+missing or does not hold what the bench needs.
+"""
+
+import argparse
+import math
+import os
+import sys
+
+import numpy as np
+
+from jeltia import measure
+
+BOLTZMANN = 1.380649e-23
+
+
+def emit(name, value):
+    if not math.isfinite(value):
+        raise measure.MeasureError(f"{name} is not finite")
+    print(f"{name} = {value:.6g}")
+
+
+def table(args, name, columns):
+    return measure.read_table(os.path.join(args.dir, name), columns)
+
+
+# ----------------------------------------------------------------------------
+# Benches
+# ----------------------------------------------------------------------------
+
+def post_ac(args):
+    freq, (zt,) = table(args, "ac.txt", 1)
+    emit("zt_db", 20 * math.log10(measure.value_at(freq, zt, 100e6)))
+    emit("bw_mhz", measure.bandwidth(freq, zt) / 1e6)
+
+
+def post_noise(args):
+    freq, (zt,) = table(args, "zt.txt", 1)
+    noise_freq, (density,) = table(args, "noise.txt", 1)
+    output = measure.integrated_noise(noise_freq, density, 1e6, 1e9)
+    emit("onoise_uv", 1e6 * output)
+    emit("irn_na", 1e9 * output / measure.value_at(freq, zt, 100e6))
+
+
+def post_psr(args):
+    freq, (gain,) = table(args, "psr.txt", 1)
+    emit("supply_gain_db", measure.largest_gain_db(freq, gain, 1e6, 200e6))
+
+
+def post_plain(args):
+    freq, (zt,) = table(args, "zt.txt", 1)
+    noise_freq, (density,) = table(args, "noise.txt", 1)
+    supply_freq, (gain,) = table(args, "psr.txt", 1)
+    zt100 = measure.value_at(freq, zt, 100e6)
+    emit("zt_db", 20 * math.log10(zt100))
+    emit("irn_na", 1e9 * measure.integrated_noise(noise_freq, density, 1e6, 1e9) / zt100)
+    emit("supply_gain_db", measure.largest_gain_db(supply_freq, gain, 1e6, 200e6))
+
+
+def post_step(args):
+    time, (output, inputs, common) = table(args, "step.txt", 3)
+    settle_from = args.step_ns * 1e-9 + 0.6 * (time[-1] - args.step_ns * 1e-9)
+    step = args.step_ns * 1e-9
+    emit("overshoot_out_pct", measure.overshoot_pct(time, output, step, settle_from))
+    emit("overshoot_in_pct", measure.overshoot_pct(time, inputs, step, settle_from))
+    emit("overshoot_pct", max(measure.overshoot_pct(time, output, step, settle_from),
+                              measure.overshoot_pct(time, inputs, step, settle_from)))
+    before = measure.window_mean(time, common, step - 0.5e-9, step)
+    emit("cm_peak_mv", 1e3 * float(np.max(np.abs(common[time >= step] - before))))
+
+
+def post_startup(args):
+    time, vectors = table(args, "startup.txt", 1 + len(args.nominal_ua))
+    supply, currents = vectors[0], vectors[1:]
+    final = supply[-1]
+    reached = np.nonzero(supply >= 0.999 * final)[0]
+    if reached.size == 0:
+        raise measure.MeasureError("startup: the supply never reaches its final value")
+    ramp_end = float(time[reached[0]])
+    emit("ramp_end_ns", 1e9 * ramp_end)
+    try:
+        finals = [abs(float(np.mean(current[-5:]))) * 1e6 for current in currents]
+        measure.check_band(finals, args.nominal_ua)
+        settle, _ = measure.settle_time(time, currents, ramp_end)
+    except measure.MeasureError as error:
+        # a bias that never reaches its designed currents has not settled
+        # within the run, so the whole run after the ramp is its figure
+        print(f"jeltia.post startup: {error}", file=sys.stderr)
+        settle = float(time[-1]) - ramp_end
+    emit("settle_ns", 1e9 * settle)
+
+
+def post_link(args):
+    time, (output, done, reset, supply_current) = table(args, "link.txt", 4)
+    vdd = float(os.environ.get("SIGNOFF_VDD", args.vdd))
+    release = _first_rise(time, reset, vdd / 2, "RST_N")
+    finished = _first_rise(time, done, vdd / 2, "DONE")
+    emit("cal_cycles", math.ceil((finished - release) / (args.clock_ns * 1e-9) - 1e-6))
+    idle_start, idle_stop = args.idle_ns[0] * 1e-9, args.idle_ns[1] * 1e-9
+    if finished > idle_start:
+        raise measure.MeasureError("link: calibration ends after the idle window starts")
+    precal_start, precal_stop = args.precal_ns[0] * 1e-9, args.precal_ns[1] * 1e-9
+    emit("offset_precal_mv", 1e3 * abs(measure.window_mean(time, output, precal_start, precal_stop)))
+    emit("offset_mv", 1e3 * abs(measure.window_mean(time, output, idle_start, idle_stop)))
+    emit("power_mw", 1e3 * vdd * abs(measure.window_mean(time, supply_current, idle_start, idle_stop)))
+    bits = measure.prbs7(args.bits)
+    height = measure.eye_height(time, output, args.data_ns * 1e-9, args.bit_ns * 1e-9, bits)
+    emit("eye_height_mv", 1e3 * height)
+
+
+def post_ktc(args):
+    freq, (density,) = table(args, "ktc.txt", 1)
+    kelvin = float(os.environ.get("SIGNOFF_TEMP", args.temp)) + 273.15
+    measured = measure.integrated_noise(freq, density, freq[0], freq[-1])
+    expected = math.sqrt(BOLTZMANN * kelvin / (args.cap_ff * 1e-15))
+    emit("ktc_noise_uv", 1e6 * measured)
+    emit("ktc_expected_uv", 1e6 * expected)
+    emit("ktc_error_pct", 100 * abs(measured / expected - 1))
+
+
+def _first_rise(time, value, threshold, name):
+    above = np.nonzero((value[1:] >= threshold) & (value[:-1] < threshold))[0]
+    if above.size == 0:
+        raise measure.MeasureError(f"link: {name} never rises")
+    k = int(above[0])
+    return float(np.interp(threshold, [value[k], value[k + 1]], [time[k], time[k + 1]]))
+
+
+# ----------------------------------------------------------------------------
+# Command line
+# ----------------------------------------------------------------------------
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="jeltia.post")
+    parser.add_argument("bench", choices=["ac", "noise", "psr", "plain", "step", "startup", "link", "ktc"])
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
+    parser.add_argument("--step-ns", type=float, default=5.0)
+    parser.add_argument("--nominal-ua", type=float, nargs="*", default=[])
+    parser.add_argument("--clock-ns", type=float, default=20.0)
+    parser.add_argument("--bit-ns", type=float, default=0.8)
+    parser.add_argument("--bits", type=int, default=127)
+    parser.add_argument("--data-ns", type=float, default=1000.0)
+    parser.add_argument("--idle-ns", type=float, nargs=2, default=[900.0, 980.0])
+    parser.add_argument("--precal-ns", type=float, nargs=2, default=[340.0, 440.0])
+    parser.add_argument("--vdd", type=float, default=1.8)
+    parser.add_argument("--temp", type=float, default=27.0)
+    parser.add_argument("--cap-ff", type=float, default=1000.0)
+    args = parser.parse_args(argv)
+    handler = globals()[f"post_{args.bench}"]
+    try:
+        handler(args)
+    except measure.MeasureError as error:
+        print(f"jeltia.post {args.bench}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,23 @@
+* buffer
+* ============================================================================
+* buffer.spice  NMOS source followers driving the output load
+* ============================================================================
+
+.subckt buffer VDD VSS INP INN OUTP OUTN VBN
+
+* ----------------------------------------------------------------------------
+* Followers
+* ----------------------------------------------------------------------------
+* 1 mA each; gm of about 12 mS against 100 fF puts the output pole past 5 GHz
+xfp VDD INP OUTP VSS sky130_fd_pr__nfet_01v8 l=0.15 w=30 nf=6 ad=2.5 as=3.3 pd=34 ps=42
+xfn VDD INN OUTN VSS sky130_fd_pr__nfet_01v8 l=0.15 w=30 nf=6 ad=2.5 as=3.3 pd=34 ps=42
+
+* ----------------------------------------------------------------------------
+* Sinks
+* ----------------------------------------------------------------------------
+* 50 units of the reference, 1 mA each; L = 0.25 keeps the drain area small
+xsp OUTP VBN VSS VSS sky130_fd_pr__nfet_01v8 l=0.25 w=50 nf=25 ad=7.3 as=7.5 pd=75 ps=78
+xsn OUTN VBN VSS VSS sky130_fd_pr__nfet_01v8 l=0.25 w=50 nf=25 ad=7.3 as=7.5 pd=75 ps=78
+xref VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 l=0.25 w=1 nf=1 ad=0.29 as=0.29 pd=2.6 ps=2.6
+
+.ends buffer
