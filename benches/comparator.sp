@@ -26,9 +26,10 @@ xdrive  strobe_in 0 0 vdrv vdrv clk sky130_fd_sc_hd__inv_2
 * Inputs change 5 ns after each strobe falls, so every read also checks
 * that the latch holds through a new input.
 .param dv=2m
-.param ramp0=-12m
-.param ramp1={ramp0 + 0.25m * (4135n - 250n) / 40n}
-.param rampa={ramp0 - 0.25m * (250n - 236n) / 40n}
+.param ramp_low=-12m
+.param ramp_step=0.25m
+.param ramp_start={ramp_low - ramp_step * (250n - 236n) / 40n}
+.param ramp_end={ramp_low + ramp_step * (4135n - 250n) / 40n}
 vinp inp_src 0 PWL(
 + 0     {0.70 + dv/2}  35n  {0.70 + dv/2}
 + 36n   {0.70 - dv/2}  75n  {0.70 - dv/2}
@@ -36,8 +37,8 @@ vinp inp_src 0 PWL(
 + 116n  {0.42 - dv/2}  155n {0.42 - dv/2}
 + 156n  {1.00 + dv/2}  195n {1.00 + dv/2}
 + 196n  {1.00 - dv/2}  235n {1.00 - dv/2}
-+ 236n  {0.70 + rampa/2}
-+ 4135n {0.70 + ramp1/2})
++ 236n  {0.70 + ramp_start/2}
++ 4135n {0.70 + ramp_end/2})
 vinn inn_src 0 PWL(
 + 0     {0.70 - dv/2}  35n  {0.70 - dv/2}
 + 36n   {0.70 + dv/2}  75n  {0.70 + dv/2}
@@ -45,8 +46,8 @@ vinn inn_src 0 PWL(
 + 116n  {0.42 + dv/2}  155n {0.42 + dv/2}
 + 156n  {1.00 - dv/2}  195n {1.00 - dv/2}
 + 196n  {1.00 + dv/2}  235n {1.00 + dv/2}
-+ 236n  {0.70 - rampa/2}
-+ 4135n {0.70 - ramp1/2})
++ 236n  {0.70 - ramp_start/2}
++ 4135n {0.70 - ramp_end/2})
 
 * buffer output resistance and its 100 fF load
 rinp inp_src inp 1k
@@ -76,12 +77,12 @@ let dec_neg_2mv_cm042 = v(out)[1701] gt half
 let dec_pos_2mv_cm100 = v(out)[2101] gt half
 let dec_neg_2mv_cm100 = v(out)[2501] gt half
 
-* offset from the ramp
+* offset from the ramp, ramp_low and ramp_step as above
 * Every strobe from the trip point on decides high, so counting the high
 * decisions locates the trip without a crossing measure that could fail.
 let ones = 0
 let index = 0
-while index < 97
+while index lt 97
   let ones = ones + (v(out)[2901 + 400 * index] gt half)
   let index = index + 1
 end

@@ -5,10 +5,11 @@ jeltia design review findings
 1. Plan review
 ==============
 
-The plan was read against the specification by reviewers who had no part in
-it. Each finding below was worked as a concrete failing case. The table
-gives the case, its severity, the fix or the reason for none, and the test
-or run that covers it. Figures name their run and are schematic figures.
+Before any design work the plan was worked through against the
+specification, and each finding was stated as a concrete failing case. The
+table gives the case, its severity, the fix or the reason for none, and the
+test or run that covers it. Figures name their run and come from schematic
+netlists.
 
 .. list-table::
    :header-rows: 1

@@ -265,3 +265,37 @@ def test_complex_table_keeps_real_parts(tmp_path):
     np.savetxt(path, np.column_stack([freq, [4.0, 5.0, 6.0], [0.0, 0.0, 0.0]]))
     scale, (values,) = measure.read_table(path, 1)
     assert list(values) == [4.0, 5.0, 6.0]
+
+
+# ----------------------------------------------------------------------------
+# Link figures
+# ----------------------------------------------------------------------------
+
+def write_link(folder, offset, done_ns=810.0):
+    period = 0.8e-9
+    time = np.linspace(0, 1110e-9, 222001)
+    bits = measure.prbs7(127)
+    data = nrz(bits, period, 1000e-9 / period + 1.4, 0.05, 0.1e-9, time)
+    output = offset + np.where(time < 300e-9, 3 * offset, 0.0) + data
+    done = np.where(time > done_ns * 1e-9, 1.8, 0.0)
+    reset = np.where(time > 120e-9, 1.8, 0.0)
+    supply = np.full(time.size, 3.5e-3)
+    write_table(folder / "link.txt", time, output, done, reset, supply)
+
+
+@pytest.mark.parametrize("offset", [-4e-3, 6e-3])
+def test_link_figures_known_answers(tmp_path, capsys, offset):
+    write_link(tmp_path, offset)
+    assert post.main(["link", "--dir", str(tmp_path), "--precal-ns", "200", "250"]) == 0
+    printed = {name: float(value) for name, value in
+               (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
+    assert printed["cal_cycles"] == 35
+    assert printed["offset_mv"] == pytest.approx(1e3 * abs(offset), rel=1e-3)
+    assert printed["offset_precal_mv"] == pytest.approx(4e3 * abs(offset), rel=1e-3)
+    assert printed["power_mw"] == pytest.approx(6.3, rel=1e-3)
+    assert printed["eye_height_mv"] == pytest.approx(50, rel=0.02)
+
+
+def test_link_without_done_fails(tmp_path):
+    write_link(tmp_path, 1e-3, done_ns=2000.0)
+    assert post.main(["link", "--dir", str(tmp_path)]) == 1
