@@ -6,7 +6,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/jeltia.toml
 
-.PHONY: all gmid rtl demo test pytest prbs7 clean
+.PHONY: all gmid rtl demo test pytest prbs7 psr-dummy clean
 
 all: gmid rtl
 
@@ -32,6 +32,10 @@ prbs7:
 
 demo: all
 	$(SIGNOFF) sim $(CONFIG) link --corner tt
+
+# recorded run: supply rejection with the dummy 10 % above the photodiode
+psr-dummy:
+	$(SIGNOFF) sim $(CONFIG) psr --corner slow_hot --at dummy_ff=220
 
 pytest:
 	$(PYTHON) -m pytest -q tests

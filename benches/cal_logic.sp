@@ -3,13 +3,12 @@ Calibration logic bench: co-simulated SAR against a stand-in comparator
 * cal_logic.sp  Calibration SAR against a stand-in comparator
 * ============================================================================
 
-.include ../spice/cal_logic.spice
+.include $ROOT/spice/cal_logic.spice
 
 * ----------------------------------------------------------------------------
 * Conditions
 * ----------------------------------------------------------------------------
 
-.param vdd       = 1.8
 .param period    = 20n
 .param t_release = 200n
 .param offset    = 13m

@@ -4,8 +4,9 @@
 * ============================================================================
 
 * photodiode and its dummy, cathode node on VDD
+.param dummy_ff = 200
 cpd    VDD  INP  200f
-cdummy VDD  INN  200f
+cdummy VDD  INN  {dummy_ff * 1f}
 cpadp  INP  0    100f
 cpadn  INN  0    100f
 

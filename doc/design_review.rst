@@ -39,9 +39,9 @@ netlists.
      - serious
      - Settling is taken on every bias branch current, from the end of the
        ramp. The reference uses long mirrors and no cascodes.
-     - startup bench, both ramps. The 10 ns ramp still takes 486 to 510 ns
-       at slow_hot and slow_cold (bias bench), listed in
-       ``signoff/pending``.
+     - startup bench, both ramps, every corner. The first bias took 486 to
+       507 ns at ss with the 10 ns ramp; the reference loop was then given
+       its own gate line (note ``doc/notes/bias_startup.rst``).
    * - 3
      - The SAR keeps a bit while OUTP is above OUTN, so the search ends up
        to one full step above the comparator threshold. The plan's fix, a
@@ -72,8 +72,11 @@ netlists.
      - serious
      - The dummy is outside the IP, of the same kind as the photodiode. The
        benches hold both at 200 fF with the node on VDD.
-     - psr bench at every corner over 20 samples. The run with the dummy
-       10 % off is not made yet and is listed.
+     - psr bench at every corner over 20 samples (worst -27.0 dB at
+       slow_hot). ``make psr-dummy`` reruns it at slow_hot with the dummy at
+       220 fF: -21.5 dB in the worst of 20 samples and 16 samples above
+       -25 dB (schematic). A 10 % difference is already too much, and the
+       datasheet will state the matching needed.
    * - 6
      - The code is frozen after calibration. An offset calibrated at -40 C
        and run at 85 C grows if the DAC step and the offsets it cancels
@@ -132,8 +135,10 @@ the shortest bench that shows it.
      - A startup row taken on settling alone passes a bias that never
        starts, because a dead branch current is flat from the start.
      - serious
-     - Held. With the start-up pull-down removed, the branch currents sit
-       near 10 pA and settling alone read 14.5 ns at tt. The startup
+     - Held. With the start-up pull-down removed, the reference branches
+       sit below 1 pA, the output lines at 7.8 uA instead of 19.5 uA, and
+       settling alone read 10.7 ns at tt with the 10 us ramp (startup
+       bench with the planted fault, schematic). The startup
        measurement now requires every final branch current within 0.5 to
        2 times its designed value, and reports the whole run after the
        ramp otherwise.

@@ -26,8 +26,10 @@ sides no longer cancelled.
 
 Switch widths grow with the bit weight from bit 3 up (0.84, 1.68 and
 3.36 um), which keeps the time constants of the cells close to each other.
-The psr bench then gave -52 dB at tt and -27.7 dB in the worst of 20
-mismatch samples at slow_hot (``signoff run``, schematic).
+The psr bench then gave -52 dB at tt with the same stand-ins. With every
+block in place it gives -57.0 dB at tt without mismatch (``signoff sim
+psr --samples 0``) and -27.0 dB in the worst of 20 mismatch samples at
+slow_hot (``signoff run``), both on the schematic.
 
 A code far from mid-scale still unbalances the two sides. With the DAC at
 code 0 the psr bench gives -12 dB at tt (schematic). This is listed as an

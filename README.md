@@ -42,22 +42,41 @@ an extracted layout.
 | Transimpedance at 100 MHz            | 64 dBOhm min   | 67.9 dBOhm  | fast_cold             | met     |
 | Bandwidth (-3 dB)                    | 600 MHz min    | 1234 MHz    | slow_hot              | met     |
 | Input-referred noise, 1 MHz to 1 GHz | 450 nA max     | 318 nA      | fast_cold             | met     |
-| Supply to differential output        | -25 dB max     | -27.7 dB    | slow_hot, sample 18   | met     |
+| Supply to differential output        | -25 dB max     | -27.0 dB    | slow_hot, sample 16   | met     |
 | Step overshoot (OUTP-OUTN, INP-INN)  | 10 % max       | 4.5 %       | slow_hot              | met     |
-| Bias start-up, 10 ns and 10 us ramps | 300 ns max     | 507 ns      | slow_cold, 10 ns ramp | missed  |
+| Bias start-up, 10 ns and 10 us ramps | 300 ns max     | 268 ns      | slow_cold, 10 ns ramp | met     |
 | Eye height at tt (function_typical)  | 20 mV min      | 59.5 mV     | tt                    | met     |
-| Eye height, 10 samples a corner      | 20 mV min      | 47.1 mV     | fast_cold, sample 6   | met     |
-| Offset after calibration             | 15 mV max      | 8.9 mV      | slow_hot, sample 5    | met     |
-| Offset before calibration (reported) | none           | 24.6 mV     | over 40 samples       | stretch |
+| Eye height, 10 samples a corner      | 20 mV min      | 47.2 mV     | fast_cold, sample 3   | met     |
+| Offset after calibration             | 15 mV max      | 10.8 mV     | slow_cold, sample 1   | met     |
+| Offset before calibration (reported) | none           | 33.0 mV     | over 40 samples       | stretch |
 | Calibration time                     | 64 cycles max  | 34 cycles   | every sample          | met     |
-| Power at tt                          | 14 mW max      | 6.39 mW     | tt                    | met     |
+| Power at tt                          | 14 mW max      | 6.42 mW     | tt                    | met     |
 | Model rows, logic bench, reset, flow | see limits     | not built   |                       | pending |
 
+Every row met here is met on schematic netlists only. The specification
+binds the signal-path rows on extracted transistors, and the input stage and
+postamp are not drawn yet, so these rows are not closed.
+
 The same run measured the input stage with its coupling capacitors removed
-and its gates tied to bias (the plain bench): 69.8 dBOhm, 557 nA and
--51.7 dB at tt, against 69.5 dBOhm, 315 nA and -51.8 dB for the
-cross-coupled stage. The cross-coupling cuts the input-referred noise by
-about 43 % at the same current.
+and its gates tied to bias (the plain bench) at tt. The table compares it
+with the cross-coupled stage, both without mismatch. The supply figure of
+the cross-coupled stage without mismatch comes from `signoff sim
+signoff/jeltia.toml psr --corner tt --samples 0`, because the row itself
+runs only mismatch samples.
+
+| Figure at tt                    | Plain common gate | Cross-coupled |
+|---------------------------------|-------------------|---------------|
+| Transimpedance at 100 MHz       | 69.8 dBOhm        | 69.5 dBOhm    |
+| Input-referred noise            | 557 nA            | 315 nA        |
+| Supply to differential output   | -57.3 dB          | -57.0 dB      |
+
+The cross-coupling cuts the input-referred noise by about 43 % at the same
+current.
+
+The supply rejection rests on the dummy matching the photodiode. With the
+dummy at 220 fF instead of 200 fF (`make psr-dummy`, slow_hot, 20 samples,
+schematic) the worst supply gain is -21.5 dB, so a 10 % difference is
+already too much. The datasheet will state the matching needed.
 
 Every item that is not met or not built yet stands in `signoff/pending`
 with its reason. The design review of the plan and the cases found since
@@ -83,9 +102,10 @@ make, Python 3 with NumPy and pytest, and the SKY130 PDK under
 `$PDK_ROOT`. Only a last line of SIGNOFF PASS from `signoff run` is signed
 off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
-One link run at slow_cold takes 19.4 s of CPU (user time of `signoff sim
-signoff/jeltia.toml link --corner slow_cold`, one ngspice thread). The whole
-`signoff run` took 2 min 28 s on 8 cores (15.4 core-minutes).
+One link run at slow_cold takes 18.2 s of CPU (user time of `signoff sim
+signoff/jeltia.toml link --corner slow_cold --samples 0`, one ngspice
+thread). The whole `signoff run` took 2 min 8 s on 8 cores (13.7
+core-minutes of user time).
 
 ## 3. Blocks
 
