@@ -31,7 +31,7 @@ prbs7:
 # ----------------------------------------------------------------------------
 
 demo: all
-	$(SIGNOFF) sim $(CONFIG) link --corner tt
+	$(SIGNOFF) sim $(CONFIG) link --corner tt --samples 0
 
 # recorded run: supply rejection with the dummy 10 % above the photodiode
 psr-dummy:

@@ -1,7 +1,7 @@
 bias supply sensitivity
-*******************************************************************************
+* ============================================================================
 * bias_dc.sp  Reference current against supply
-*******************************************************************************
+* ============================================================================
 
 vsup VDD 0 {vdd}
 vss VSS 0 0

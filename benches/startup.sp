@@ -1,7 +1,7 @@
 bias startup
-*******************************************************************************
+* ============================================================================
 * startup.sp  Bias start-up from a supply ramp
-*******************************************************************************
+* ============================================================================
 
 * supply ramp, 0 V until 10 ns
 vsup supply 0 pwl(0 0 10n 0 {10n+ramp_ns*1n} {vdd})

@@ -174,3 +174,14 @@ the shortest bench that shows it.
        the expected offset spread, but a cascoded DAC would remove the
        dependence. Listed.
      - psr bench at mid-code; a psr run at code 0 (schematic, tt).
+   * - 13
+     - The buffer output common mode is lower than planned: 0.38 V at
+       slow_cold and 0.32 V at slow_hot, where the postamp tail keeps
+       0.28 V (operating point of the whole core, schematic). The comparator
+       bench checks its decisions down to 0.42 V only.
+     - minor
+     - None yet. The link bench calibrates and passes PRBS7 at slow_hot
+       and slow_cold over 10 samples each, so the comparator decides at
+       0.32 V. The comparator bench must add that common mode when the
+       corners are closed. Listed.
+     - link bench at every corner; comparator bench.

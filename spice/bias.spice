@@ -1,16 +1,17 @@
 * bias
-*******************************************************************************
+* ============================================================================
 * bias.spice  Constant-gm bias reference and 20 uA sources
-*******************************************************************************
+* ============================================================================
 
 * The PMOS diode xmp1 (VBP) is W/L = 60/3 in six 10 um fingers and carries
-* 19.5 uA at tt. DAC unit sources are ratioed to it at the same L.
+* 19.5 uA at tt. The offset DAC half cells (0.75/4.5) take their gate from
+* VBP, sized by simulation against it.
 
 .subckt bias VDD VSS VBP VBN_TIA VBCG VBN_PA VBN_BUF
 
-*------------------------------------------------------------------------------
+* ----------------------------------------------------------------------------
 * Beta multiplier
-*------------------------------------------------------------------------------
+* ----------------------------------------------------------------------------
 
 * The loop runs on its own gate line vbpl. Keeping the output mirrors and the
 * DAC off it cuts the loop time constant from 107 ns to about 39 ns at tt.
@@ -46,9 +47,9 @@ xrcomp   VDD      nres     VSS      sky130_fd_pr__res_high_po_0p35   l=1100  $ a
 xmpd     vbpl     vbpl     VDD      VDD  sky130_fd_pr__pfet_01v8  l=3       w=60      nf=6       ad=8.70   as=11.60  pd=61.74  ps=82.32  $ same as xmp1, keeps the xmn2 drain headroom at ss -40 C
 xmp2     nref     vbpl     VDD      VDD  sky130_fd_pr__pfet_01v8  l=3       w=60      nf=6       ad=8.70   as=11.60  pd=61.74  ps=82.32  $ matches xmpd
 
-*------------------------------------------------------------------------------
+* ----------------------------------------------------------------------------
 * Output sources
-*------------------------------------------------------------------------------
+* ----------------------------------------------------------------------------
 
 * xmn3 copies the loop current into the diode xmp1, which sets VBP for the
 * output sources and the DAC.
@@ -61,9 +62,9 @@ xmp4     VBCG     VBP      VDD      VDD  sky130_fd_pr__pfet_01v8  l=3       w=60
 xmp5     VBN_PA   VBP      VDD      VDD  sky130_fd_pr__pfet_01v8  l=3       w=60      nf=6       ad=8.70   as=11.60  pd=61.74  ps=82.32  $ post amplifier
 xmp6     VBN_BUF  VBP      VDD      VDD  sky130_fd_pr__pfet_01v8  l=3       w=60      nf=6       ad=8.70   as=11.60  pd=61.74  ps=82.32  $ output buffer
 
-*------------------------------------------------------------------------------
+* ----------------------------------------------------------------------------
 * Start-up
-*------------------------------------------------------------------------------
+* ----------------------------------------------------------------------------
 
 * The MIM capacitor lifts kick with a fast supply edge, which the weak
 * pull-up alone cannot do because its channel charge drags kick below VSS.

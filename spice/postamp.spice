@@ -15,7 +15,7 @@ xinn OUTP INN tail VSS sky130_fd_pr__nfet_01v8 l=0.15 w=12 nf=4 ad=0.87 as=1.31 
 * ----------------------------------------------------------------------------
 * Loads
 * ----------------------------------------------------------------------------
-* gm RL of 2.5 with the pair above
+* gm RL of about 2.7 with the pair above
 xrlp VDD OUTP VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
 xrln VDD OUTN VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
 
