@@ -124,13 +124,16 @@ the shortest bench that shows it.
        resistor, so the whole cancelled offset, not only the drift of the
        postamp and buffer pairs, might move with temperature once the code
        is frozen.
-     - serious (as read)
-     - Does not hold for this design. The output step of one code, run at
-       ss and 1.62 V, is 4.41 mV at -40 C and 4.35 mV at 85 C (1.4 %), so a
-       cancelled 45 mV offset moves by 0.7 mV. The frozen-code check at
-       -40 C and 85 C stays on the list under finding 6.
-     - one operating point at mid-code and eight codes above, at
-       slow_cold and slow_hot (schematic).
+     - minor
+     - Holds in part. The output step of one code, at ss and 1.62 V, is
+       4.60 mV at -40 C and 4.36 mV at 85 C (5.4 %). A cancelled offset of
+       33 mV, the worst before calibration in the signoff run, then moves by
+       about 1.8 mV once the code is frozen, on top of the
+       drift of the offsets themselves. A DAC current that tracks 1/RD would
+       remove this part. Still open and listed with the frozen-code sweep
+       under finding 6.
+     - dac_step bench at slow_cold and slow_hot (``signoff sim
+       signoff/jeltia.toml dac_step``, schematic).
    * - 10
      - A startup row taken on settling alone passes a bias that never
        starts, because a dead branch current is flat from the start.

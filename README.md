@@ -152,6 +152,15 @@ the tables that the decks write, with the measurements in
 | link    | benches/link.sp   | eye_height_mv, offset_mv, offset_precal_mv, cal_cycles, power_mw|
 | plain   | benches/plain.sp  | zt_db, irn_na, supply_gain_db of the stage without cross-coupling |
 | ktc     | benches/ktc.sp    | kT/C of a res_high_po and 1 pF, the known answer for .noise     |
+| bias_dc | benches/bias_dc.sp| supply sensitivity of the reference current                     |
+| comparator | benches/comparator.sp | decisions at +2 mV and -2 mV a cycle after the strobe, offset |
+| cal_logic | benches/cal_logic.sp | SAR in co-simulation against a stand-in comparator         |
+| dac_step | benches/dac_step.sp | differential output at mid-code and eight codes above        |
+
+No row uses the last five benches, so `signoff run` skips them. They are
+run one corner at a time with `signoff sim signoff/jeltia.toml BENCH
+--corner CORNER`, and the kT/C deck also runs under pytest
+(`tests/test_ktc.py`), which checks it against kT/C within 2 %.
 
 Two faults are planted as patches in `tests/faults/` and run by signoff:
 the coupling capacitors returned to their own sources (aimed at the
