@@ -65,12 +65,13 @@ def post_plain(args):
 
 def post_step(args):
     time, (output, inputs, common) = table(args, "step.txt", 3)
-    settle_from = args.step_ns * 1e-9 + 0.6 * (time[-1] - args.step_ns * 1e-9)
     step = args.step_ns * 1e-9
-    emit("overshoot_out_pct", measure.overshoot_pct(time, output, step, settle_from))
-    emit("overshoot_in_pct", measure.overshoot_pct(time, inputs, step, settle_from))
-    emit("overshoot_pct", max(measure.overshoot_pct(time, output, step, settle_from),
-                              measure.overshoot_pct(time, inputs, step, settle_from)))
+    settle_from = step + 0.6 * (time[-1] - step)
+    output_pct = measure.overshoot_pct(time, output, step, settle_from)
+    input_pct = measure.overshoot_pct(time, inputs, step, settle_from)
+    emit("overshoot_out_pct", output_pct)
+    emit("overshoot_in_pct", input_pct)
+    emit("overshoot_pct", max(output_pct, input_pct))
     before = measure.window_mean(time, common, step - 0.5e-9, step)
     emit("cm_peak_mv", 1e3 * float(np.max(np.abs(common[time >= step] - before))))
 
