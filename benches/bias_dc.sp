@@ -6,7 +6,7 @@ bias supply sensitivity
 vsup VDD 0 {vdd}
 vss VSS 0 0
 
-xbias VDD VSS VBP VBN_TIA VBCG VBN_PA VBN_BUF bias
+xbias VDD VSS VBN_TIA VBCG VBN_PA VBN_BUF IDAC bias
 
 * consumer diodes
 xltia VBN_TIA VBN_TIA VSS VSS sky130_fd_pr__nfet_01v8 l=1 w=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58

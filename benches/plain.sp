@@ -31,12 +31,12 @@ xrep VBCG VBCG srep VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 
 xrrep srep VSS VSS sky130_fd_pr__res_high_po w=0.35 l=24
 .ends tia_plain
 
-.subckt plain_core VDD VSS INP INN OUTP OUTN D0 D1 D2 D3 D4 D5
-xbias VDD VSS VBP VBN_TIA VBCG VBN_PA VBN_BUF bias
+.subckt plain_core VDD VSS INP INN OUTP OUTN D0 D1 D2 D3 D4 D5 DONE
+xbias VDD VSS VBN_TIA VBCG VBN_PA VBN_BUF IDAC bias
 xtia  VDD VSS INP INN OUTP1 OUTN1 VBN_TIA VBCG tia_plain
 xpa   VDD VSS OUTP1 OUTN1 PAP PAN VBN_PA postamp
 xbuf  VDD VSS PAP PAN OUTP OUTN VBN_BUF buffer
-xdac  VDD VSS D0 D1 D2 D3 D4 D5 INP INN VBP dac
+xdac  VDD VSS D0 D1 D2 D3 D4 D5 DONE INP INN IDAC dac
 .ends plain_core
 
 * ----------------------------------------------------------------------------
@@ -45,7 +45,7 @@ xdac  VDD VSS D0 D1 D2 D3 D4 D5 INP INN VBP dac
 
 vdd  VDD 0   dc {vdd} ac 0
 iph  VDD INP dc 0 ac 1
-xdut VDD 0 INP INN OUTP OUTN D0 D1 D2 D3 D4 D5 plain_core
+xdut VDD 0 INP INN OUTP OUTN D0 D1 D2 D3 D4 D5 DONE plain_core
 
 .control
 ac dec 40 1e6 1e9

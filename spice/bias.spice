@@ -4,10 +4,9 @@
 * ============================================================================
 
 * The PMOS diode xmp1 (VBP) is W/L = 60/3 in six 10 um fingers and carries
-* 19.5 uA at tt. The offset DAC half cells (0.75/4.5) take their gate from
-* VBP, sized by simulation against it.
+* 19.5 uA at tt. The offset DAC has its own diode, fed by the NMOS sink IDAC.
 
-.subckt bias VDD VSS VBP VBN_TIA VBCG VBN_PA VBN_BUF
+.subckt bias VDD VSS VBN_TIA VBCG VBN_PA VBN_BUF IDAC
 
 * ----------------------------------------------------------------------------
 * Beta multiplier
@@ -61,6 +60,9 @@ xmp3     VBN_TIA  VBP      VDD      VDD  sky130_fd_pr__pfet_01v8  l=3       w=60
 xmp4     VBCG     VBP      VDD      VDD  sky130_fd_pr__pfet_01v8  l=3       w=60      nf=6       ad=8.70   as=11.60  pd=61.74  ps=82.32  $ common gate
 xmp5     VBN_PA   VBP      VDD      VDD  sky130_fd_pr__pfet_01v8  l=3       w=60      nf=6       ad=8.70   as=11.60  pd=61.74  ps=82.32  $ post amplifier
 xmp6     VBN_BUF  VBP      VDD      VDD  sky130_fd_pr__pfet_01v8  l=3       w=60      nf=6       ad=8.70   as=11.60  pd=61.74  ps=82.32  $ output buffer
+
+* DAC diode feed, a copy of xmn1 at 0.3 of its width
+xmidac   IDAC     nref     VSS      VSS  sky130_fd_pr__nfet_01v8  l=3       w=4.5     nf=1       ad=1.31   as=1.31   pd=9.58   ps=9.58  $ 5.8 uA into 16 DAC half cells
 
 * ----------------------------------------------------------------------------
 * Start-up

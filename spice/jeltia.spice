@@ -6,13 +6,13 @@
 * ----------------------------------------------------------------------------
 * Analog core
 * ----------------------------------------------------------------------------
-.subckt jeltia_core VDD VSS INP INN OUTP OUTN D0 D1 D2 D3 D4 D5 STROBE DECISION
+.subckt jeltia_core VDD VSS INP INN OUTP OUTN D0 D1 D2 D3 D4 D5 DONE STROBE DECISION
 
-xbias VDD VSS VBP VBN_TIA VBCG VBN_PA VBN_BUF bias
+xbias VDD VSS VBN_TIA VBCG VBN_PA VBN_BUF IDAC bias
 xtia  VDD VSS INP INN OUTP1 OUTN1 VBN_TIA VBCG tia_input
 xpa   VDD VSS OUTP1 OUTN1 PAP PAN VBN_PA postamp
 xbuf  VDD VSS PAP PAN OUTP OUTN VBN_BUF buffer
-xdac  VDD VSS D0 D1 D2 D3 D4 D5 INP INN VBP dac
+xdac  VDD VSS D0 D1 D2 D3 D4 D5 DONE INP INN IDAC dac
 xcmp  VDD VSS OUTP OUTN STROBE DECISION comparator
 
 * estimated wire loads of blocks not yet drawn
@@ -24,7 +24,7 @@ cw_pap    PAP   VSS 8f
 cw_pan    PAN   VSS 8f
 cw_outp   OUTP  VSS 10f
 cw_outn   OUTN  VSS 10f
-cw_vbp    VBP   VSS 50f
+cw_idac   IDAC  VSS 50f
 cw_vbntia VBN_TIA VSS 20f
 cw_vbcg   VBCG  VSS 20f
 cw_vbnpa  VBN_PA VSS 20f
@@ -37,7 +37,7 @@ cw_vbnbuf VBN_BUF VSS 20f
 * ----------------------------------------------------------------------------
 .subckt jeltia VDD VSS INP INN OUTP OUTN CLK RST_N DONE
 
-xcore  VDD VSS INP INN OUTP OUTN D0 D1 D2 D3 D4 D5 STROBE DECISION jeltia_core
+xcore  VDD VSS INP INN OUTP OUTN D0 D1 D2 D3 D4 D5 DONE STROBE DECISION jeltia_core
 xlogic VDD VSS CLK RST_N DECISION D0 D1 D2 D3 D4 D5 STROBE DONE cal_logic
 
 .ends jeltia
