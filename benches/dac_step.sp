@@ -5,6 +5,7 @@ jeltia DAC output step
 
 .include $ROOT/spice/jeltia.spice
 .include $ROOT/benches/fixture.inc
+.include $ROOT/benches/midcode.inc
 
 vdd  VDD 0   {vdd}
 iph  VDD INP dc 0

@@ -22,12 +22,7 @@ rrst   RSTS   RST_N  1k
 * Photodiode, pads and loads
 * ----------------------------------------------------------------------------
 
-cpd    VDD    INP    200f
-cdummy VDD    INN    200f
-cpadp  INP    0      100f
-cpadn  INN    0      100f
-cloadp OUTP   0      100f
-cloadn OUTN   0      100f
+.include $ROOT/benches/fixture.inc
 
 * dark until 1000 ns, then 127 bits at 1.25 Gb/s
 .include $ROOT/benches/prbs7.inc

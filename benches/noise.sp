@@ -8,6 +8,7 @@ jeltia input-referred noise
 
 .include $ROOT/spice/jeltia.spice
 .include $ROOT/benches/fixture.inc
+.include $ROOT/benches/midcode.inc
 
 vdd  VDD 0   {vdd}
 iph  VDD INP dc 0 ac 1

@@ -8,6 +8,7 @@ jeltia plain common-gate input for comparison
 
 .include $ROOT/spice/jeltia.spice
 .include $ROOT/benches/fixture.inc
+.include $ROOT/benches/midcode.inc
 
 * ----------------------------------------------------------------------------
 * Plain input stage

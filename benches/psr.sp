@@ -5,6 +5,7 @@ jeltia supply rejection
 
 .include $ROOT/spice/jeltia.spice
 .include $ROOT/benches/fixture.inc
+.include $ROOT/benches/midcode.inc
 
 vdd  VDD 0   dc {vdd} ac 1
 iph  VDD INP dc 0

@@ -5,6 +5,7 @@ jeltia step response
 
 .include $ROOT/spice/jeltia.spice
 .include $ROOT/benches/fixture.inc
+.include $ROOT/benches/midcode.inc
 
 vdd  VDD 0   {vdd}
 iph  VDD INP pwl(0 0 5n 0 5.05n 20u)
