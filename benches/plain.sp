@@ -13,23 +13,22 @@ jeltia plain common-gate input for comparison
 * ----------------------------------------------------------------------------
 * Plain input stage
 * ----------------------------------------------------------------------------
-* tia_input with both Cc removed and each gate tied to VBCG through its RG,
-* every device and size otherwise the same
+* tia_input with both Cc and both RG removed and each gate on the VBCG line
+* itself, so the gates are AC-grounded by the replica; every other device
+* and size is the same
 .subckt tia_plain VDD VSS INP INN OUTP1 OUTN1 VBN VBCG
-xcgp OUTP1 gatep INP VSS sky130_fd_pr__nfet_01v8 l=0.15 w=16 nf=4 ad=1.16 as=1.74 pd=18.3 ps=27.5
-xcgn OUTN1 gaten INN VSS sky130_fd_pr__nfet_01v8 l=0.15 w=16 nf=4 ad=1.16 as=1.74 pd=18.3 ps=27.5
-xrgp VBCG gatep VSS sky130_fd_pr__res_high_po w=0.35 l=40
-xrgn VBCG gaten VSS sky130_fd_pr__res_high_po w=0.35 l=40
+xcgp OUTP1 VBCG INP VSS sky130_fd_pr__nfet_01v8_lvt l=0.15 w=16 nf=4 ad=1.16 as=1.74 pd=18.3 ps=27.5
+xcgn OUTN1 VBCG INN VSS sky130_fd_pr__nfet_01v8_lvt l=0.15 w=16 nf=4 ad=1.16 as=1.74 pd=18.3 ps=27.5
 xrdp VDD OUTP1 VSS sky130_fd_pr__res_high_po w=1.41 l=4.5
 xrdn VDD OUTN1 VSS sky130_fd_pr__res_high_po w=1.41 l=4.5
-xsnp INP VBN srcp VSS sky130_fd_pr__nfet_01v8 l=0.5 w=40 nf=16 ad=5.8 as=6.2 pd=50 ps=54
-xsnn INN VBN srcn VSS sky130_fd_pr__nfet_01v8 l=0.5 w=40 nf=16 ad=5.8 as=6.2 pd=50 ps=54
-xrsp srcp VSS VSS sky130_fd_pr__res_high_po w=2.85 l=5.2
-xrsn srcn VSS VSS sky130_fd_pr__res_high_po w=2.85 l=5.2
-xsref VBN VBN srcr VSS sky130_fd_pr__nfet_01v8 l=0.5 w=2.5 nf=1 ad=0.72 as=0.72 pd=5.6 ps=5.6
-xrsr srcr VSS VSS sky130_fd_pr__res_high_po w=0.35 l=11.5
-xrep VBCG VBCG srep VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.6 ps=2.6
-xrrep srep VSS VSS sky130_fd_pr__res_high_po w=0.35 l=24
+xsnp INP VBN srcp VSS sky130_fd_pr__nfet_01v8 l=0.5 w=64 nf=16 ad=9.3 as=9.9 pd=74 ps=78
+xsnn INN VBN srcn VSS sky130_fd_pr__nfet_01v8 l=0.5 w=64 nf=16 ad=9.3 as=9.9 pd=74 ps=78
+xrsp srcp VSS VSS sky130_fd_pr__res_high_po w=2.85 l=4.2
+xrsn srcn VSS VSS sky130_fd_pr__res_high_po w=2.85 l=4.2
+xsref VBN VBN srcr VSS sky130_fd_pr__nfet_01v8 l=0.5 w=4 nf=1 ad=1.16 as=1.16 pd=8.6 ps=8.6
+xrsr srcr VSS VSS sky130_fd_pr__res_high_po w=0.35 l=9.3
+xrep VBCG VBCG srep VSS sky130_fd_pr__nfet_01v8_lvt l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.6 ps=2.6
+xrrep srep VSS VSS sky130_fd_pr__res_high_po w=0.35 l=19.5
 .ends tia_plain
 
 .subckt plain_core VDD VSS INP INN OUTP OUTN D0 D1 D2 D3 D4 D5 DONE

@@ -44,6 +44,42 @@ def read_table(path, columns):
     return scale, vectors
 
 
+def read_show(path, fields):
+    """Read the table that ngspice's 'show' writes and return, for every
+    device, a dictionary of the fields asked for."""
+    try:
+        lines = open(path).read().splitlines()
+    except OSError as error:
+        raise MeasureError(f"{path}: cannot be read ({error})") from None
+    devices = {}
+    names = None
+    for line in lines:
+        words = line.split()
+        if not words:
+            continue
+        if words[0] == "device":
+            names = words[1:]
+            for name in names:
+                if name in devices:
+                    raise MeasureError(f"{path}: device {name} appears twice")
+                devices[name] = {}
+        elif words[0] in fields:
+            if names is None or len(words) - 1 != len(names):
+                raise MeasureError(f"{path}: row {words[0]} does not match its devices")
+            for name, word in zip(names, words[1:]):
+                try:
+                    devices[name][words[0]] = float(word)
+                except ValueError:
+                    raise MeasureError(f"{path}: {word} is not a number") from None
+    if not devices:
+        raise MeasureError(f"{path}: no device")
+    for name, values in devices.items():
+        missing = [field for field in fields if field not in values]
+        if missing:
+            raise MeasureError(f"{path}: {name} lacks {', '.join(missing)}")
+    return devices
+
+
 def _check_axis(x, y, name):
     x = np.asarray(x, dtype=float)
     y = np.asarray(y, dtype=float)

@@ -125,6 +125,26 @@ def post_ktc(args):
     emit("ktc_error_pct", 100 * abs(measured / expected - 1))
 
 
+# signal path, bias outputs and DAC sources; switches, logic, the
+# comparator and the bias start-up are left out
+BIASED_PREFIXES = ("m.xdut.xtia.", "m.xdut.xpa.", "m.xdut.xbuf.", "m.xdut.xbias.",
+                   "m.xdut.xdac.xsrc", "m.xdut.xdac.xdiode")
+UNBIASED_PREFIXES = ("m.xdut.xbias.xmps", "m.xdut.xbias.xmns")
+
+
+def post_headroom(args):
+    devices = measure.read_show(os.path.join(args.dir, "headroom.txt"), ("vds", "vdsat", "id"))
+    biased = {name: values for name, values in devices.items()
+              if name.startswith(BIASED_PREFIXES) and not name.startswith(UNBIASED_PREFIXES)}
+    if not biased:
+        raise measure.MeasureError("headroom: no biased device in the operating point")
+    margins = {name: abs(values["vds"]) - abs(values["vdsat"]) for name, values in biased.items()}
+    worst = min(margins, key=margins.get)
+    print(f"smallest margin at {worst}")
+    emit("devices", len(margins))
+    emit("margin_mv", 1e3 * margins[worst])
+
+
 def _first_rise(time, value, threshold, name):
     above = np.nonzero((value[1:] >= threshold) & (value[:-1] < threshold))[0]
     if above.size == 0:
@@ -139,7 +159,7 @@ def _first_rise(time, value, threshold, name):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="jeltia.post")
-    parser.add_argument("bench", choices=["ac", "noise", "psr", "plain", "step", "startup", "link", "ktc"])
+    parser.add_argument("bench", choices=["ac", "noise", "psr", "plain", "step", "startup", "link", "ktc", "headroom"])
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--step-ns", type=float, default=5.0)
     parser.add_argument("--nominal-ua", type=float, nargs="*", default=[])

@@ -8,9 +8,10 @@
 * ----------------------------------------------------------------------------
 * Followers
 * ----------------------------------------------------------------------------
-* 1 mA each; gm of about 12 mS against 100 fF puts the output pole past 5 GHz
-xfp VDD INP OUTP VSS sky130_fd_pr__nfet_01v8 l=0.15 w=30 nf=6 ad=2.5 as=3.3 pd=34 ps=42
-xfn VDD INN OUTN VSS sky130_fd_pr__nfet_01v8 l=0.15 w=30 nf=6 ad=2.5 as=3.3 pd=34 ps=42
+* 1 mA each; gm of about 12 mS against 100 fF puts the output pole past 5 GHz;
+* low threshold lifts the output common mode and the sink margin by 0.1 V
+xfp VDD INP OUTP VSS sky130_fd_pr__nfet_01v8_lvt l=0.15 w=30 nf=6 ad=2.5 as=3.3 pd=34 ps=42
+xfn VDD INN OUTN VSS sky130_fd_pr__nfet_01v8_lvt l=0.15 w=30 nf=6 ad=2.5 as=3.3 pd=34 ps=42
 
 * ----------------------------------------------------------------------------
 * Sinks

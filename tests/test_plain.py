@@ -19,7 +19,8 @@ def devices(path, subckt):
     raise AssertionError(f"{subckt} not found in {path}")
 
 
-def test_plain_stage_is_tia_input_without_coupling_capacitors():
-    crossed = [line for line in devices("spice/tia_input.spice", "tia_input")
-               if not line.startswith(("xccp ", "xccn "))]
+def test_plain_stage_is_tia_input_with_gates_on_the_bias_line():
+    crossed = [line.replace(" gatep ", " VBCG ").replace(" gaten ", " VBCG ")
+               for line in devices("spice/tia_input.spice", "tia_input")
+               if not line.startswith(("xccp ", "xccn ", "xrgp ", "xrgn "))]
     assert devices("benches/plain.sp", "tia_plain") == crossed

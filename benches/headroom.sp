@@ -1,0 +1,28 @@
+jeltia saturation margins
+* ============================================================================
+* headroom.sp  Operating point of every biased device of the core
+* ============================================================================
+
+.include $ROOT/spice/jeltia.spice
+.include $ROOT/benches/fixture.inc
+.include $ROOT/benches/midcode.inc
+
+vdd  VDD 0   {vdd}
+iph  VDD INP dc 0
+xdut VDD 0 INP INN OUTP OUTN D0 D1 D2 D3 D4 D5 DONE STB DECISION jeltia_core
+
+.control
+op
+let cm_out = (v(OUTP) + v(OUTN)) / 2
+let cm_in = (v(INP) + v(INN)) / 2
+let cm_first = (v(xdut.OUTP1) + v(xdut.OUTN1)) / 2
+echo "out_cm_v = $&cm_out"
+echo "in_cm_v = $&cm_in"
+echo "first_cm_v = $&cm_first"
+
+* Device names are cut to 21 characters, which still names the block.
+set width=100000
+show m : vds vdsat id > headroom.txt
+.endc
+
+.end
