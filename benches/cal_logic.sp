@@ -49,17 +49,17 @@ chold    decision 0 100f
 * ----------------------------------------------------------------------------
 
 .save v(rst_n) v(done) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5)
-.tran 50p 1u
+.tran 50p 1.2u
 
 .meas tran t_release when v(rst_n)={vdd/2} rise=1
 .meas tran t_done    when v(done)={vdd/2}  rise=1
 
-.meas tran d0_final find v(d0) at=990n
-.meas tran d1_final find v(d1) at=990n
-.meas tran d2_final find v(d2) at=990n
-.meas tran d3_final find v(d3) at=990n
-.meas tran d4_final find v(d4) at=990n
-.meas tran d5_final find v(d5) at=990n
+.meas tran d0_final find v(d0) at=1190n
+.meas tran d1_final find v(d1) at=1190n
+.meas tran d2_final find v(d2) at=1190n
+.meas tran d3_final find v(d3) at=1190n
+.meas tran d4_final find v(d4) at=1190n
+.meas tran d5_final find v(d5) at=1190n
 
 .meas tran cal_cycles    param='ceil((t_done - t_release)/period)'
 .meas tran code_final    param='floor(d0_final/vdd + 0.5) + 2*floor(d1_final/vdd + 0.5)

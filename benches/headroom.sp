@@ -16,9 +16,15 @@ op
 let cm_out = (v(OUTP) + v(OUTN)) / 2
 let cm_in = (v(INP) + v(INN)) / 2
 let cm_first = (v(xdut.OUTP1) + v(xdut.OUTN1)) / 2
+let offset_mid = 1000 * (v(OUTP) - v(OUTN))
 echo "out_cm_v = $&cm_out"
 echo "in_cm_v = $&cm_in"
 echo "first_cm_v = $&cm_first"
+echo "offset_mid_signed_mv = $&offset_mid"
+let offset_first = 1000 * (v(xdut.OUTP1) - v(xdut.OUTN1))
+let offset_postamp = 1000 * (v(xdut.PAP) - v(xdut.PAN))
+echo "offset_first_signed_mv = $&offset_first"
+echo "offset_postamp_signed_mv = $&offset_postamp"
 
 * Device names are cut to 21 characters, which still names the block.
 set width=100000

@@ -24,7 +24,7 @@ rrst   RSTS   RST_N  1k
 
 .include $ROOT/benches/fixture.inc
 
-* dark until 1000 ns, then 127 bits at 1.25 Gb/s
+* dark until 1100 ns, then 127 bits at 1.25 Gb/s
 .include $ROOT/benches/prbs7.inc
 
 * ----------------------------------------------------------------------------
@@ -36,7 +36,7 @@ xdut VDD 0 INP INN OUTP OUTN CLK RST_N DONE jeltia
 .save v(OUTP) v(OUTN) v(DONE) v(RST_N) i(vsup)
 
 .control
-tran 20p 1110n 0 50p
+tran 20p 1210n 0 50p
 let out = v(OUTP) - v(OUTN)
 let supply = -i(vsup)
 wrdata link.txt out v(DONE) v(RST_N) supply

@@ -17,8 +17,8 @@ jeltia plain common-gate input for comparison
 * itself, so the gates are AC-grounded by the replica; every other device
 * and size is the same
 .subckt tia_plain VDD VSS INP INN OUTP1 OUTN1 VBN VBCG
-xcgp OUTP1 VBCG INP VSS sky130_fd_pr__nfet_01v8_lvt l=0.15 w=16 nf=4 ad=1.16 as=1.74 pd=18.3 ps=27.5
-xcgn OUTN1 VBCG INN VSS sky130_fd_pr__nfet_01v8_lvt l=0.15 w=16 nf=4 ad=1.16 as=1.74 pd=18.3 ps=27.5
+xcgp OUTP1 VBCG INP VSS sky130_fd_pr__nfet_01v8_lvt l=0.15 w=32 nf=8 ad=4.64 as=5.8 pd=41.16 ps=51.45
+xcgn OUTN1 VBCG INN VSS sky130_fd_pr__nfet_01v8_lvt l=0.15 w=32 nf=8 ad=4.64 as=5.8 pd=41.16 ps=51.45
 xrdp VDD OUTP1 VSS sky130_fd_pr__res_high_po w=1.41 l=4.5
 xrdn VDD OUTN1 VSS sky130_fd_pr__res_high_po w=1.41 l=4.5
 xsnp INP VBN srcp VSS sky130_fd_pr__nfet_01v8 l=0.5 w=64 nf=16 ad=9.3 as=9.9 pd=74 ps=78
@@ -27,8 +27,8 @@ xrsp srcp VSS VSS sky130_fd_pr__res_high_po w=2.85 l=4.2
 xrsn srcn VSS VSS sky130_fd_pr__res_high_po w=2.85 l=4.2
 xsref VBN VBN srcr VSS sky130_fd_pr__nfet_01v8 l=0.5 w=4 nf=1 ad=1.16 as=1.16 pd=8.6 ps=8.6
 xrsr srcr VSS VSS sky130_fd_pr__res_high_po w=0.35 l=9.3
-xrep VBCG VBCG srep VSS sky130_fd_pr__nfet_01v8_lvt l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.6 ps=2.6
-xrrep srep VSS VSS sky130_fd_pr__res_high_po w=0.35 l=19.5
+xrep VBCG VBCG srep VSS sky130_fd_pr__nfet_01v8_lvt l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xrrep srep VSS VSS sky130_fd_pr__res_high_po w=1.41 l=100
 .ends tia_plain
 
 .subckt plain_core VDD VSS INP INN OUTP OUTN D0 D1 D2 D3 D4 D5 DONE
@@ -48,7 +48,7 @@ iph  VDD INP dc 0 ac 1
 xdut VDD 0 INP INN OUTP OUTN D0 D1 D2 D3 D4 D5 DONE plain_core
 
 .control
-ac dec 40 1e6 1e9
+ac dec 40 1e6 1e10
 let zt = mag(v(OUTP) - v(OUTN))
 wrdata zt.txt zt
 

@@ -53,12 +53,18 @@ def post_psr(args):
     emit("supply_gain_db", measure.largest_gain_db(freq, gain, 1e6, 200e6))
 
 
+def post_drift(args):
+    freq, (gain,) = table(args, "held.txt", 1)
+    emit("held_supply_gain_db", measure.largest_gain_db(freq, gain, 1e6, 200e6))
+
+
 def post_plain(args):
     freq, (zt,) = table(args, "zt.txt", 1)
     noise_freq, (density,) = table(args, "noise.txt", 1)
     supply_freq, (gain,) = table(args, "psr.txt", 1)
     zt100 = measure.value_at(freq, zt, 100e6)
     emit("zt_db", 20 * math.log10(zt100))
+    emit("bw_mhz", measure.bandwidth(freq, zt) / 1e6)
     emit("irn_na", 1e9 * measure.integrated_noise(noise_freq, density, 1e6, 1e9) / zt100)
     emit("supply_gain_db", measure.largest_gain_db(supply_freq, gain, 1e6, 200e6))
 
@@ -159,16 +165,16 @@ def _first_rise(time, value, threshold, name):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="jeltia.post")
-    parser.add_argument("bench", choices=["ac", "noise", "psr", "plain", "step", "startup", "link", "ktc", "headroom"])
+    parser.add_argument("bench", choices=["ac", "noise", "psr", "plain", "step", "startup", "link", "ktc", "headroom", "drift"])
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--step-ns", type=float, default=5.0)
     parser.add_argument("--nominal-ua", type=float, nargs="*", default=[])
     parser.add_argument("--clock-ns", type=float, default=20.0)
     parser.add_argument("--bit-ns", type=float, default=0.8)
     parser.add_argument("--bits", type=int, default=127)
-    parser.add_argument("--data-ns", type=float, default=1000.0)
-    parser.add_argument("--idle-ns", type=float, nargs=2, default=[900.0, 980.0])
-    parser.add_argument("--precal-ns", type=float, nargs=2, default=[340.0, 440.0])
+    parser.add_argument("--data-ns", type=float, default=1100.0)
+    parser.add_argument("--idle-ns", type=float, nargs=2, default=[1000.0, 1080.0])
+    parser.add_argument("--precal-ns", type=float, nargs=2, default=[520.0, 596.0])
     parser.add_argument("--vdd", type=float, default=1.8)
     parser.add_argument("--temp", type=float, default=27.0)
     parser.add_argument("--cap-ff", type=float, default=1000.0)

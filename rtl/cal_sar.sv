@@ -13,7 +13,8 @@ module cal_sar (
     output logic       done
 );
 
-    localparam logic [3:0] LastWaitCycle = 4'd15;
+    // 24 cycles cover the bias and the CG gate line settling at slow_cold
+    localparam logic [4:0] LastWaitCycle = 5'd23;
     localparam logic [5:0] MidScale      = 6'b100000;
 
     typedef enum logic [2:0] {
@@ -25,7 +26,7 @@ module cal_sar (
     } state_t;
 
     state_t     state;
-    logic [3:0] wait_count;
+    logic [4:0] wait_count;
     logic [2:0] bit_index;
 
     // State and outputs
@@ -40,7 +41,7 @@ module cal_sar (
         end else begin
             case (state)
                 WAIT: begin
-                    wait_count <= wait_count + 4'd1;
+                    wait_count <= wait_count + 5'd1;
                     if (wait_count == LastWaitCycle)
                         state <= TRIAL;
                 end

@@ -11,7 +11,7 @@ from jeltia.measure import prbs7
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--start-ns", type=float, default=1000.0)
+    parser.add_argument("--start-ns", type=float, default=1100.0)
     parser.add_argument("--bit-ns", type=float, default=0.8)
     parser.add_argument("--edge-ns", type=float, default=0.1)
     parser.add_argument("--bits", type=int, default=127)

@@ -16,9 +16,10 @@ xfn VDD INN OUTN VSS sky130_fd_pr__nfet_01v8_lvt l=0.15 w=30 nf=6 ad=2.5 as=3.3 
 * ----------------------------------------------------------------------------
 * Sinks
 * ----------------------------------------------------------------------------
-* 50 units of the reference, 1 mA each; L = 0.25 keeps the drain area small
-xsp OUTP VBN VSS VSS sky130_fd_pr__nfet_01v8 l=0.25 w=50 nf=25 ad=7.3 as=7.5 pd=75 ps=78
-xsn OUTN VBN VSS VSS sky130_fd_pr__nfet_01v8 l=0.25 w=50 nf=25 ad=7.3 as=7.5 pd=75 ps=78
-xref VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 l=0.25 w=1 nf=1 ad=0.29 as=0.29 pd=2.6 ps=2.6
+* 50 units of the reference, 1 mA each; L = 0.25 keeps the drain area small,
+* 3.2 um fingers keep 100 mV at 1.5 mA (hot low-passive crossing)
+xsp OUTP VBN VSS VSS sky130_fd_pr__nfet_01v8 l=0.25 w=80 nf=25 ad=11.6 as=12.1 pd=105 ps=109
+xsn OUTN VBN VSS VSS sky130_fd_pr__nfet_01v8 l=0.25 w=80 nf=25 ad=11.6 as=12.1 pd=105 ps=109
+xref VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 l=0.25 w=1.6 nf=1 ad=0.46 as=0.46 pd=3.8 ps=3.8
 
 .ends buffer

@@ -8,17 +8,17 @@
 * ----------------------------------------------------------------------------
 * Common-gate pair
 * ----------------------------------------------------------------------------
-* 320 uA each at gm/ID about 10, L = 0.15 for fT; bulk on VSS so the common
-* mode does not ring. Low threshold, because with the body effect a regular
-* device needs VBCG within 0.17 V of VDD at slow_hot, where the PMOS source
-* feeding VBCG leaves saturation.
-xcgp OUTP1 gatep INP VSS sky130_fd_pr__nfet_01v8_lvt l=0.15 w=16 nf=4 ad=1.16 as=1.74 pd=18.3 ps=27.5
-xcgn OUTN1 gaten INN VSS sky130_fd_pr__nfet_01v8_lvt l=0.15 w=16 nf=4 ad=1.16 as=1.74 pd=18.3 ps=27.5
+* 320 uA each, L = 0.15 for fT; bulk on VSS so the common mode does not
+* ring. Low threshold and w = 32 keep VGS small: with the body effect a
+* regular device needs VBCG within 0.17 V of VDD at slow_hot, where the PMOS
+* source feeding VBCG leaves saturation.
+xcgp OUTP1 gatep INP VSS sky130_fd_pr__nfet_01v8_lvt l=0.15 w=32 nf=8 ad=4.64 as=5.8 pd=41.16 ps=51.45
+xcgn OUTN1 gaten INN VSS sky130_fd_pr__nfet_01v8_lvt l=0.15 w=32 nf=8 ad=4.64 as=5.8 pd=41.16 ps=51.45
 
 * ----------------------------------------------------------------------------
 * Cross-coupling
 * ----------------------------------------------------------------------------
-* 0.5 pF against about 25 fF of Cgs gives A above 0.9
+* 0.5 pF against about 50 fF of Cgs gives A near 0.9
 xccp gatep INN sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 xccn gaten INP sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 
@@ -50,9 +50,11 @@ xrsr srcr VSS VSS sky130_fd_pr__res_high_po w=0.35 l=9.3
 * ----------------------------------------------------------------------------
 * Gate-bias replica
 * ----------------------------------------------------------------------------
-* one sixteenth of a CG device; the resistor places its source, and so INP,
-* where the sinks keep 100 mV and the VBCG source 100 mV at slow_hot
-xrep VBCG VBCG srep VSS sky130_fd_pr__nfet_01v8_lvt l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.6 ps=2.6
-xrrep srep VSS VSS sky130_fd_pr__res_high_po w=0.35 l=19.5
+* an eighth of a CG device at a sixteenth of its current, wide enough that
+* its mismatch moves INP by less than 10 mV; the resistor places its source,
+* and so INP, where the sinks and the VBCG source both keep 100 mV at every
+* corner over the samples
+xrep VBCG VBCG srep VSS sky130_fd_pr__nfet_01v8_lvt l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xrrep srep VSS VSS sky130_fd_pr__res_high_po w=1.41 l=100
 
 .ends tia_input

@@ -271,11 +271,11 @@ def test_complex_table_keeps_real_parts(tmp_path):
 # Link figures
 # ----------------------------------------------------------------------------
 
-def write_link(folder, offset, done_ns=810.0):
+def write_link(folder, offset, done_ns=950.0):
     period = 0.8e-9
-    time = np.linspace(0, 1110e-9, 222001)
+    time = np.linspace(0, 1210e-9, 242001)
     bits = measure.prbs7(127)
-    data = nrz(bits, period, 1000e-9 / period + 1.4, 0.05, 0.1e-9, time)
+    data = nrz(bits, period, 1100e-9 / period + 1.4, 0.05, 0.1e-9, time)
     output = offset + np.where(time < 300e-9, 3 * offset, 0.0) + data
     done = np.where(time > done_ns * 1e-9, 1.8, 0.0)
     reset = np.where(time > 120e-9, 1.8, 0.0)
@@ -289,7 +289,7 @@ def test_link_figures_known_answers(tmp_path, capsys, offset):
     assert post.main(["link", "--dir", str(tmp_path), "--precal-ns", "200", "250"]) == 0
     printed = {name: float(value) for name, value in
                (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
-    assert printed["cal_cycles"] == 35
+    assert printed["cal_cycles"] == 42
     assert printed["offset_mv"] == pytest.approx(1e3 * abs(offset), rel=1e-3)
     assert printed["offset_precal_mv"] == pytest.approx(4e3 * abs(offset), rel=1e-3)
     assert printed["power_mw"] == pytest.approx(6.3, rel=1e-3)
