@@ -1,106 +1,136 @@
-comparator testbench
+jeltia comparator at the core's output common mode
 * ============================================================================
-* comparator.sp  Decisions, offset and supply current of the comparator
+* comparator.sp  Comparator offset and decisions at the buffer's common mode
 * ============================================================================
 
-* ----------------------------------------------------------------------------
-* Supplies
-* ----------------------------------------------------------------------------
-vdd  vdd  0 {vdd}
-vdrv vdrv 0 {vdd}
-vss  vss  0 0
+.include $ROOT/spice/jeltia.spice
+.include $ROOT/benches/fixture.inc
+.include $ROOT/benches/midcode.inc
 
 * ----------------------------------------------------------------------------
-* Strobe, 20 ns high every 40 ns
+* Core at mid-code
 * ----------------------------------------------------------------------------
-* The source is inverted because the kit inverter restores the polarity.
-vstrobe strobe_n 0 PULSE({vdd} 0 10n 100p 100p 19.9n 40n)
-rstrobe strobe_n strobe_in 1k
-xdrive  strobe_in 0 0 vdrv vdrv clk sky130_fd_sc_hd__inv_2
+
+vdd   VDD  0 {vdd}
+xcore VDD 0 INP INN OUTP OUTN D0 D1 D2 D3 D4 D5 DONE STB DECISION jeltia_core
+
+* ----------------------------------------------------------------------------
+* Strobe
+* ----------------------------------------------------------------------------
+* High for 20 ns, as the SAR drives it, and every 45 ns so that the decision
+* can be read a full cycle after the strobe falls. The source is inverted
+* because the kit inverter restores the polarity.
+
+vclk  VCLK  0 {vdd}
+vstrobe STROBE_N 0 pulse({vdd} 0 0.5n 100p 100p 19.9n 45n)
+xstrobe STROBE_N 0 0 VCLK VCLK CLK sky130_fd_sc_hd__inv_4
 
 * ----------------------------------------------------------------------------
 * Inputs
 * ----------------------------------------------------------------------------
-* Six fixed cycles of +-2 mV at CM 0.7, 0.42 and 1.0 V, then a ramp at
-* CM 0.7 V of 0.25 mV per strobe from -12 mV at the strobe of 250 ns.
-* Inputs change 5 ns after each strobe falls, so every read also checks
-* that the latch holds through a new input.
-.param dv=2m
-.param ramp_low=-12m
-.param ramp_step=0.25m
-.param ramp_start={ramp_low - ramp_step * (250n - 236n) / 40n}
-.param ramp_end={ramp_low + ramp_step * (4135n - 250n) / 40n}
-vinp inp_src 0 PWL(
-+ 0     {0.70 + dv/2}  35n  {0.70 + dv/2}
-+ 36n   {0.70 - dv/2}  75n  {0.70 - dv/2}
-+ 76n   {0.42 + dv/2}  115n {0.42 + dv/2}
-+ 116n  {0.42 - dv/2}  155n {0.42 - dv/2}
-+ 156n  {1.00 + dv/2}  195n {1.00 + dv/2}
-+ 196n  {1.00 - dv/2}  235n {1.00 - dv/2}
-+ 236n  {0.70 + ramp_start/2}
-+ 4135n {0.70 + ramp_end/2})
-vinn inn_src 0 PWL(
-+ 0     {0.70 - dv/2}  35n  {0.70 - dv/2}
-+ 36n   {0.70 + dv/2}  75n  {0.70 + dv/2}
-+ 76n   {0.42 - dv/2}  115n {0.42 - dv/2}
-+ 116n  {0.42 + dv/2}  155n {0.42 + dv/2}
-+ 156n  {1.00 - dv/2}  195n {1.00 - dv/2}
-+ 196n  {1.00 + dv/2}  235n {1.00 + dv/2}
-+ 236n  {0.70 - ramp_start/2}
-+ 4135n {0.70 - ramp_end/2})
+* VCM takes the core's output common mode after the operating point, VDIFF
+* the trial difference. VSTEP adds 4 mV for the second strobe only, after the
+* search transients have ended. A positive cm_force (--at cm_force=0.8)
+* replaces the core's common mode when the range is checked.
 
-* buffer output resistance and its 100 fF load
-rinp inp_src inp 1k
-rinn inn_src inn 1k
-cinp inp 0 100f
-cinn inn 0 100f
+.param cm_force = 0
+.csparam cm_force = {cm_force}
+.csparam supply = {vdd}
+
+vcm   CM      0       0.7
+vdiff DIFF_P  CM      0
+vstep DIFF_S  DIFF_P  pulse(0 4m 25.5n 100p 100p 44.8n 1)
+ehalf_p SRC_P CM DIFF_S CM 0.5
+ehalf_n SRC_N CM DIFF_S CM -0.5
+
+* buffer output resistance and load
+rsrc_p SRC_P CMP_P 1k
+rsrc_n SRC_N CMP_N 1k
+cld_p  CMP_P 0     100f
+cld_n  CMP_N 0     100f
 
 * ----------------------------------------------------------------------------
-* Comparator and load
+* Comparator under test
 * ----------------------------------------------------------------------------
-xcmp vdd vss inp inn clk out comparator
-cout out 0 5f
+
+vcmp  VCMP  0 {vdd}
+xdut  VCMP 0 CMP_P CMP_N CLK OUT comparator
+cout  OUT   0 5f
+
+* The latch is bistable and the operating point would leave it midway, so it
+* starts from a held low decision, as after a read.
+.nodeset v(xdut.q)=0 v(xdut.qb)={vdd}
 
 .control
-save v(out) v(vdd) i(vdd)
-tran 100p 4135n
-let charge = integ(i(vdd))
-linearize v(out) v(vdd) charge
+save v(OUTP) v(OUTN) v(OUT) v(xdut.set) v(xdut.clear) i(vcmp)
 
-* decisions, read 20 ns after each strobe falls
-* The uniform grid has 0.1 ns steps, so index 501 is at 50.1 ns.
-let half = 0.5 * v(vdd)[0]
-let dec_pos_2mv       = v(out)[501]  gt half
-let dec_neg_2mv       = v(out)[901]  gt half
-let dec_pos_2mv_cm042 = v(out)[1301] gt half
-let dec_neg_2mv_cm042 = v(out)[1701] gt half
-let dec_pos_2mv_cm100 = v(out)[2101] gt half
-let dec_neg_2mv_cm100 = v(out)[2501] gt half
-
-* offset from the ramp, ramp_low and ramp_step as above
-* Every strobe from the trip point on decides high, so counting the high
-* decisions locates the trip without a crossing measure that could fail.
-let ones = 0
-let index = 0
-while index lt 97
-  let ones = ones + (v(out)[2901 + 400 * index] gt half)
-  let index = index + 1
+* output common mode of the core
+* Every analysis opens a new plot, so results are carried in variables.
+op
+let cm = 0.5 * (v(OUTP) + v(OUTN))
+if cm_force > 0
+  let cm = cm_force
 end
-let offset_signed_mv = -12 + 0.25 * (97 - ones - 0.5)
-let offset_mv = abs(offset_signed_mv)
+alter vcm dc = cm
+set cm_v = "$&cm"
+let half = 0.5 * supply
+set half = "$&half"
 
-* supply current over the ramp
-let idd_avg_ua = -1e6 * (charge[41301] - charge[2501]) / 3880e-9
+* offset search
+* Each trial is one strobe, read 19.5 ns after it rises. A trial counts as
+* undecided unless the StrongARM outputs have split by half the supply.
+* Keep the step at 50 ps or less, because coarser steps move the offset.
+set low = -24e-3
+set high = 24e-3
+set undecided = 0
+repeat 9
+  let mid = 0.5 * ($low + $high)
+  set mid = "$&mid"
+  alter vdiff dc = $mid
+  tran 50p 20n
+  let last = length(time) - 1
+  let split = abs(v(xdut.set)[last] - v(xdut.clear)[last])
+  if split lt $half
+    let count = $undecided + 1
+    set undecided = "$&count"
+  end
+  if v(OUT)[last] gt $half
+    set high = $mid
+  else
+    set low = $mid
+  end
+end
+let offset_mv = 1e3 * 0.5 * ($low + $high)
+set offset_mv = "$&offset_mv"
 
+* decisions at 2 mV either side
+* Strobes at 0.5, 45.5 and 90.5 ns see the offset minus, plus and minus 2 mV.
+* Each read falls 20 ns after its strobe falls, and each must toggle the latch.
+let start = 1e-3 * ($offset_mv - 2)
+alter vdiff dc = start
+tran 50p 130.5n
+let charge = integ(i(vcmp))
+linearize v(OUT) charge
+
+* reads on the 50 ps grid: index 810 is 40.5 ns
+let dec_first   = v(OUT)[810] gt $half
+let dec_pos_2mv = v(OUT)[1710] gt $half
+let dec_neg_2mv = v(OUT)[2610] gt $half
+let decisions_right = (dec_first eq 0) & (dec_pos_2mv eq 1) & (dec_neg_2mv eq 0) & ($undecided eq 0)
+
+* supply current at one strobe in three cycles
+let cycle_charge = charge[10] - charge[910]
+let energy_fj = 1e15 * 2 * $half * cycle_charge
+let idd_ua = 1e6 * cycle_charge / 60n
+
+echo "cm_v = $cm_v"
+echo "offset_mv = $offset_mv"
 echo "dec_pos_2mv = $&dec_pos_2mv"
 echo "dec_neg_2mv = $&dec_neg_2mv"
-echo "dec_pos_2mv_cm042 = $&dec_pos_2mv_cm042"
-echo "dec_neg_2mv_cm042 = $&dec_neg_2mv_cm042"
-echo "dec_pos_2mv_cm100 = $&dec_pos_2mv_cm100"
-echo "dec_neg_2mv_cm100 = $&dec_neg_2mv_cm100"
-echo "offset_signed_mv = $&offset_signed_mv"
-echo "offset_mv = $&offset_mv"
-echo "idd_avg_ua = $&idd_avg_ua"
+echo "decisions_right = $&decisions_right"
+echo "undecided = $undecided"
+echo "energy_fj = $&energy_fj"
+echo "idd_ua = $&idd_ua"
 .endc
 
 .end

@@ -33,6 +33,13 @@ op
 let level = v(VDD)
 set supply = "$&level"
 
+* offset before calibration, mid-code with DONE low as the logic holds it
+alter vd5 dc = $supply
+op
+let precal = 1000 * (v(OUTP) - v(OUTN))
+echo "offset_precal_signed_mv = $&precal"
+alter vd5 dc = 0
+
 * ----------------------------------------------------------------------------
 * Successive approximation
 * ----------------------------------------------------------------------------
