@@ -8,9 +8,10 @@ CONFIG := signoff/jeltia.toml
 
 .PHONY: all gmid rtl demo test pytest prbs7 psr-dummy clean
 
-all: gmid rtl
+all: gmid rtl layout
 
 include rtl/rtl.mk
+include layout/layout.mk
 
 # ----------------------------------------------------------------------------
 # Generated inputs

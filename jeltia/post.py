@@ -140,8 +140,10 @@ UNBIASED_PREFIXES = ("m.xdut.xbias.xmps", "m.xdut.xbias.xmns")
 
 def post_headroom(args):
     devices = measure.read_show(os.path.join(args.dir, "headroom.txt"), ("vds", "vdsat", "id"))
+    # dummies of a drawn block have every terminal on one net
     biased = {name: values for name, values in devices.items()
-              if name.startswith(BIASED_PREFIXES) and not name.startswith(UNBIASED_PREFIXES)}
+              if name.startswith(BIASED_PREFIXES) and not name.startswith(UNBIASED_PREFIXES)
+              and not (abs(values["vds"]) < 1e-3 and abs(values["id"]) < 1e-9)}
     if not biased:
         raise measure.MeasureError("headroom: no biased device in the operating point")
     margins = {name: abs(values["vds"]) - abs(values["vdsat"]) for name, values in biased.items()}

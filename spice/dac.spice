@@ -18,9 +18,9 @@
 * and a cell steered to one side makes that coupling differential, so the
 * supply gain grows with the distance of the calibrated code from mid-scale.
 * The sources, the diode and the well of the cells and switches therefore
-* sit on a filtered rail (pole near 40 MHz). The rail carries a constant 59 uA whatever the code.
-xrfilter VDD      vddcell  VSS      sky130_fd_pr__res_high_po_1p41   l=8.7   $ 2 kOhm, drops 0.12 V
-xcfilter vddcell  VSS      sky130_fd_pr__cap_mim_m3_1       w=32 l=32       $ 2 pF
+* sit on a filtered rail (pole near 50 MHz). The rail carries a constant 59 uA whatever the code.
+xrfilter VDD      vddcell  VSS      sky130_fd_pr__res_high_po_1p41   l=4.35  $ 1 kOhm, drops 60 mV, which the IDAC sink needs at the hot crossing
+xcfilter vddcell  VSS      sky130_fd_pr__cap_mim_m3_1       w=40 l=40       $ 3.3 pF
 
 * ----------------------------------------------------------------------------
 * Local diode

@@ -1,0 +1,39 @@
+jeltia postamp stage gain
+* ============================================================================
+* postamp_block.sp  Post-amplifier between input stage and buffer
+* ============================================================================
+
+.include $ROOT/spice/bias.spice
+.include $ROOT/spice/tia_input.spice
+.include $ROOT/spice/buffer.spice
+.include $ROOT/spice/dac.spice
+.include $ROOT/benches/fixture.inc
+.include $ROOT/benches/midcode.inc
+
+* ----------------------------------------------------------------------------
+* Chain
+* ----------------------------------------------------------------------------
+* The schematic input stage drives the postamp with its own common mode and
+* output impedance. Every bias output feeds its own block.
+
+vdd   VDD 0   {vdd}
+iph   VDD INP dc 0 ac 1
+xbias VDD 0 VBN_TIA VBCG VBN_PA VBN_BUF IDAC bias
+xtia  VDD 0 INP INN OUTP1 OUTN1 VBN_TIA VBCG tia_input
+xdut  VDD 0 OUTP1 OUTN1 PAP PAN VBN_PA postamp
+xbuf  VDD 0 PAP PAN OUTP OUTN VBN_BUF buffer
+xdac  VDD 0 D0 D1 D2 D3 D4 D5 DONE INP INN IDAC dac
+
+.save v(OUTP1) v(OUTN1) v(PAP) v(PAN)
+
+.control
+ac dec 40 1e6 1e11
+let gain = db(mag(v(PAP) - v(PAN)) / mag(v(OUTP1) - v(OUTN1)))
+meas ac gain_db find gain at=100e6
+let edge = gain_db - 3
+meas ac bw_hz when gain=$&edge fall=1
+let bw_mhz = bw_hz / 1e6
+print bw_mhz
+.endc
+
+.end

@@ -1,0 +1,433 @@
+# ============================================================================
+# draw.py  Placement and wiring of tia_input and postamp
+# ============================================================================
+
+import math
+import os
+import sys
+
+import gdstk
+
+DEVICES = "build/devices"
+OUT = "build/gds"
+
+POLY = (66, 20)
+LI, MCON = (67, 20), (67, 44)
+MET1, VIA1 = (68, 20), (68, 44)
+MET2, VIA2 = (69, 20), (69, 44)
+MET3, VIA3 = (70, 20), (70, 44)
+MET4 = (71, 20)
+TEXT = {MET1: 5, MET2: 5, MET3: 5, MET4: 5}
+
+
+# ----------------------------------------------------------------------------
+# Drawing helpers
+# ----------------------------------------------------------------------------
+
+class Block:
+    def __init__(self, name):
+        self.lib = gdstk.Library(name, unit=1e-6, precision=1e-9)
+        self.cell = self.lib.new_cell(name)
+        self.devices = {}
+        self.routes = {}
+
+    def device(self, name):
+        if name not in self.devices:
+            source = gdstk.read_gds(os.path.join(DEVICES, name + ".gds"))
+            top = [c for c in source.cells if c.name == name][0]
+            for cell in top.dependencies(True) + [top]:
+                if cell.name not in {c.name for c in self.lib.cells}:
+                    self.lib.add(cell)
+            self.devices[name] = top
+        return self.devices[name]
+
+    def place(self, name, x, y, rotation=0, mirror=False):
+        self.cell.add(gdstk.Reference(self.device(name), (x, y),
+                                      rotation=math.radians(rotation),
+                                      x_reflection=mirror))
+
+    def rect(self, layer, x0, y0, x1, y1):
+        self.cell.add(gdstk.rectangle((min(x0, x1), min(y0, y1)),
+                                      (max(x0, x1), max(y0, y1)),
+                                      layer=layer[0], datatype=layer[1]))
+
+    def box(self, layer, x, y, width, height=None):
+        height = width if height is None else height
+        self.rect(layer, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
+
+    def hline(self, layer, x0, x1, y, width):
+        self.rect(layer, x0, y - width / 2, x1, y + width / 2)
+
+    def vline(self, layer, x, y0, y1, width):
+        self.rect(layer, x - width / 2, y0, x + width / 2, y1)
+
+    def route(self, name, layer, points, width):
+        """Manhattan route, recorded so that matched routes can be compared."""
+        for (xa, ya), (xb, yb) in zip(points, points[1:]):
+            if xa == xb:
+                self.vline(layer, xa, min(ya, yb) - width / 2, max(ya, yb) + width / 2, width)
+            else:
+                self.hline(layer, min(xa, xb) - width / 2, max(xa, xb) + width / 2, ya, width)
+        length = sum(abs(xb - xa) + abs(yb - ya) for (xa, ya), (xb, yb) in zip(points, points[1:]))
+        self.routes[name] = self.routes.get(name, 0) + length
+
+    def mcon(self, x, y):
+        self.box(MCON, x, y, 0.17)
+        self.box(MET1, x, y, 0.29)
+
+    def via1(self, x, y):
+        self.box(VIA1, x, y, 0.15)
+        self.box(MET1, x, y, 0.32)
+        self.box(MET2, x, y, 0.32)
+
+    def via2(self, x, y):
+        self.box(VIA2, x, y, 0.2)
+        self.box(MET2, x, y, 0.4)
+        self.box(MET3, x, y, 0.6)
+
+    def via3(self, x, y):
+        self.box(VIA3, x, y, 0.2)
+        self.box(MET3, x, y, 0.6)
+        self.box(MET4, x, y, 0.6)
+
+    def stack(self, x, y, top):
+        """Vias from met1 up to met2, met3 or met4."""
+        self.via1(x, y)
+        if top >= 3:
+            self.via2(x, y)
+        if top >= 4:
+            self.via3(x, y)
+
+    def label(self, text, layer, x, y):
+        self.cell.add(gdstk.Label(text, (x, y), layer=layer[0], texttype=TEXT[layer]))
+
+    def write(self):
+        os.makedirs(OUT, exist_ok=True)
+        self.lib.write_gds(os.path.join(OUT, self.cell.name + ".gds"))
+
+
+def span(xs, margin=0.16):
+    return min(xs) - margin, max(xs) + margin
+
+
+# ----------------------------------------------------------------------------
+# Unit rows
+# ----------------------------------------------------------------------------
+
+def short_dummy(block, x, y, half_width, half_height):
+    """Tie gate, source and drain of a dummy unit to its tap ring on li1."""
+    block.rect(LI, x - half_width, y - half_height, x + half_width, y + half_height)
+
+
+def unit_row(block, name, pitch, roles, y, strips, nets, buses, half, mirror=False):
+    """Units in a row, abutted on their shared tap rings.
+
+    roles: 'D' for a dummy, otherwise a key of nets, which maps each strip of
+    the unit to a net. buses maps a net to the y of its met2 bus, relative to
+    the row. mirror turns the units upside down.
+    Returns the x of each unit.
+    """
+    count = len(roles)
+    xs = [(k - (count - 1) / 2) * pitch for k in range(count)]
+    reach = {}
+    for x, role in zip(xs, roles):
+        block.place(name, x, y, mirror=mirror)
+        if role == "D":
+            short_dummy(block, x, y, *half)
+            continue
+        for offset, net in zip(strips, nets[role]):
+            block.via1(x + offset, y + buses[net])
+            reach.setdefault(net, []).append(x + offset)
+    for net, points in reach.items():
+        block.hline(MET2, *span(points), y + buses[net], 0.32)
+    return xs, reach
+
+
+def gate_lines(block, xs, roles, y, pad, lines, ends, flip=1):
+    """Gates of interleaved l = 0.15 units, brought out on one side.
+
+    Magic alternates the gate contacts of such units bottom and top, so a
+    poly strap joins the first finger to the contact of the second.
+    pad: (x, y) of that contact in an upright unit, the other one being its
+    point reflection; flip = -1 for a mirrored row. lines maps a role to the
+    y of its met2 line, relative to the row, and ends gives x that the line
+    must also reach.
+    """
+    reach = {role: list(points) for role, points in ends.items()}
+    for x, role in zip(xs, roles):
+        strapped = (x + pad[0], y + flip * pad[1])
+        lone = (x - pad[0], y - flip * pad[1])
+
+        # a lone contact pad is under the met1 minimum area
+        pads = [(lone, -flip)] + ([(strapped, flip)] if role == "D" else [])
+        for (px, py), side in pads:
+            block.rect(MET1, px - 0.145, py - side * 0.115, px + 0.145, py + side * 0.195)
+        if role == "D":
+            continue
+        px, py = strapped
+        block.rect(POLY, x - pad[0] - 0.075, py - 0.165, px + 0.165, py + 0.165)
+        line = y + lines[role]
+        block.vline(MET1, px, min(py, line), max(py, line), 0.29)
+        block.via1(px, line)
+        reach[role].append(px)
+    for role, points in reach.items():
+        block.hline(MET2, *span(points), y + lines[role], 0.32)
+
+
+# ----------------------------------------------------------------------------
+# tia_input
+# ----------------------------------------------------------------------------
+
+def tia_input():
+    block = Block("tia_input")
+
+    # common-gate pair, two rows in common centroid, A = xcgp. The lower row
+    # is the upper one upside down with A and B exchanged, so that each side
+    # of the pair sees the same neighbours.
+    nets = {"p": ["INP", "OUTP1", "INP"], "n": ["INN", "OUTN1", "INN"]}
+    cg_rows = [(5.785, ["D", "p", "n", "n", "p", "D"], False,
+                {"OUTP1": 1.4, "OUTN1": 0.7, "INN": -0.7, "INP": -1.4}, {"p": 3.35, "n": 3.95}),
+               (0.215, ["D", "n", "p", "p", "n", "D"], True,
+                {"OUTN1": -1.4, "OUTP1": -0.7, "INP": 0.7, "INN": 1.4}, {"n": -3.35, "p": -3.95})]
+    riser_x = {"gatep": -7.6, "gaten": 7.6, "OUTP1": -0.945, "OUTN1": 0.945,
+               "INP": 3.3, "INN": -3.3, "srcp": -1.665, "srcn": 1.665}
+    cg = {}
+    for y, roles, mirror, buses, lines in cg_rows:
+        xs, _ = unit_row(block, "tia_cg", 2.1, roles, y, [-0.48, 0, 0.48], nets, buses,
+                         (1.135, 2.87), mirror)
+        ends = {"p": [riser_x["gatep"]], "n": [riser_x["gaten"]]}
+        gate_lines(block, xs, roles, y, (0.24, 2.275), lines, ends, -1 if mirror else 1)
+        for net, offset in buses.items():
+            cg[(net, mirror)] = y + offset
+        for role, offset in lines.items():
+            cg[("gate" + role, mirror)] = y + offset
+            block.via1(riser_x["gate" + role], y + offset)
+    for net in ("gatep", "gaten"):
+        block.vline(MET1, riser_x[net], cg[(net, True)], cg[(net, False)], 0.32)
+    upper = {net: y for (net, mirror), y in cg.items() if not mirror}
+
+    # coupling capacitors, mirror images with the bottom-plate strip facing the pair
+    cap_x, cap_y = 13.4, 19.0
+    block.place("tia_cc", -cap_x, cap_y, rotation=-90)
+    block.place("tia_cc", cap_x, cap_y, rotation=-90, mirror=True)
+
+    # y where each plate lands: top plate on its own CG gate line, bottom plate
+    # on the opposite source bus, both in the upper row
+    plates = {-1: (upper["gatep"], upper["INN"]),
+              1: (upper["gaten"], upper["INP"])}
+    opposite = {-1: "INN", 1: "INP"}
+
+    # met4 down to a point midway between the two lines, then met3 either way,
+    # so that both capacitors see equal routes
+    top_middle = (upper["gatep"] + upper["gaten"]) / 2
+    bottom_middle = (upper["INN"] + upper["INP"]) / 2
+    for side, (top_plate, bottom_plate) in plates.items():
+        block.hline(MET2, side * 6.8, side * 1.5, upper[opposite[side]], 0.32)
+        block.rect(MET4, side * (cap_x - 7.0), cap_y - 6.0, side * 4.0, cap_y - 4.0)
+        for name, x, start, middle, end in (("top", 4.2, cap_y - 5.0, top_middle, top_plate),
+                                            ("bottom", 6.8, cap_y - 8.57, bottom_middle, bottom_plate)):
+            key = f"{name}{side}"
+            block.route(key, MET4, [(side * x, start), (side * x, middle)], 0.4)
+            block.via3(side * x, middle)
+            block.route(key, MET3, [(side * x, middle), (side * x, end)], 0.4)
+            block.via2(side * x, end)
+
+    # loads, Dm RDp RDn Dm, above the pair; risers of equal length to both rows
+    rd_y = 15.4
+    block.place("tia_rd", 0, rd_y)
+    for x in (-2.835, 2.835):
+        block.rect(LI, x - 0.705, rd_y + 4.3, x + 0.705, rd_y + 4.85)
+        block.rect(LI, x - 0.705, rd_y - 4.85, x + 0.705, rd_y - 4.3)
+    lowest = min(cg[("OUTP1", True)], cg[("OUTN1", True)])
+    for net in ("OUTP1", "OUTN1"):
+        x = riser_x[net]
+        block.stack(x, rd_y - 3.5, 3)
+        block.vline(MET3, x, lowest, rd_y - 3.5, 0.4)
+        for mirror in (False, True):
+            block.via2(x, cg[(net, mirror)])
+    block.rect(MET1, -1.6, rd_y + 2.6, 1.6, rd_y + 4.3)
+    block.via1(0, rd_y + 3.45)
+    top = cap_y + 9.6
+    block.vline(MET2, 0, rd_y + 3.45, top, 0.6)
+    block.hline(MET2, -22, 22, top, 0.8)
+    block.label("VDD", MET2, 0, top)
+
+    # sinks, two rows in common centroid. The second row mirrors the bus order
+    # of the first, so that INP and INN see the same neighbours.
+    sink_rows = [(-8.5, ["D", "p", "n", "n", "p", "D"],
+                  {"INP": 1.2, "srcp": 0.4, "srcn": -0.4, "INN": -1.2}),
+                 (-14.07, ["D", "n", "p", "p", "n", "D"],
+                  {"INN": 1.2, "srcn": 0.4, "srcp": -0.4, "INP": -1.2})]
+    sink_nets = {"p": ["srcp", "INP", "srcp", "INP", "srcp"],
+                 "n": ["srcn", "INN", "srcn", "INN", "srcn"]}
+    for y, row, sink_buses in sink_rows:
+        xs, _ = unit_row(block, "tia_sink", 4.3, row, y, [-1.58, -0.79, 0, 0.79, 1.58],
+                         sink_nets, sink_buses, (2.235, 2.87))
+        block.rect(MET1, xs[1] - 1.415, y + 2.16, xs[-2] + 1.415, y + 2.39)
+        block.stack(0, y + 2.275, 3)
+        for net in sink_buses:
+            block.via2(riser_x[net], y + sink_buses[net])
+
+    # risers of equal length on both sides, to both CG rows
+    lowest = sink_rows[1][0] - 1.2
+    highest = max(upper["INP"], upper["INN"])
+    for net in ("INP", "INN"):
+        block.vline(MET3, riser_x[net], lowest, highest, 0.4)
+        for mirror in (False, True):
+            block.hline(MET2, 0, riser_x[net], cg[(net, mirror)], 0.32)
+            block.via2(riser_x[net], cg[(net, mirror)])
+
+    # degeneration, below the sinks
+    rs_y = -23.0
+    block.place("tia_rs", 0, rs_y)
+    for net in ("srcp", "srcn"):
+        x = riser_x[net]
+        block.stack(x, rs_y + 3.1, 3)
+        block.vline(MET3, x, rs_y + 3.1, sink_rows[0][0] + 0.4, 0.4)
+        block.rect(MET1, x - 1.4, rs_y - 4.12, x + 1.4, rs_y - 4.6)
+
+    # sink reference on the right, VBN line over the first sink row
+    block.vline(MET3, 0, sink_rows[1][0] + 2.275, sink_rows[0][0] + 2.275, 0.4)
+    ref_x, ref_y = 15.5, sink_rows[0][0]
+    block.place("tia_sref", ref_x, ref_y)
+    block.rect(MET1, ref_x - 0.51, ref_y + 2.0, ref_x - 0.28, ref_y + 2.435)
+    block.rect(MET1, ref_x - 0.51, ref_y + 2.115, ref_x + 0.16, ref_y + 2.435)
+    block.via1(ref_x, ref_y + 2.275)
+    block.hline(MET2, -ref_x + 2.5, ref_x, ref_y + 2.275, 0.32)
+    block.label("VBN", MET2, ref_x / 2, ref_y + 2.275)
+    rsr_y = -20.0
+    block.place("tia_rsr", ref_x + 0.395, rsr_y)
+    block.via1(ref_x + 0.395, ref_y - 1.0)
+    block.via1(ref_x + 0.395, rsr_y + 5.6)
+    block.vline(MET2, ref_x + 0.395, rsr_y + 5.6, ref_y - 1.0, 0.32)
+    block.vline(MET1, ref_x + 0.395, -27.5, rsr_y - 4.6, 0.25)
+
+    # gate-bias replica on the left, above its resistor; drain in the middle
+    rep_x, rep_y = -18.9, 2.3
+    block.place("tia_rep", rep_x, rep_y)
+    block.rect(MET1, rep_x - 0.115, rep_y + 1.0, rep_x + 0.115, rep_y + 1.39)
+    block.rect(POLY, rep_x - 0.315, rep_y + 1.11, rep_x + 0.405, rep_y + 1.44)
+    block.rect(MET1, rep_x - 0.385, rep_y - 1.47, rep_x - 0.095, rep_y - 1.16)
+    for x in (rep_x - 0.48, rep_x + 0.48):
+        block.via1(x, rep_y - 0.5)
+    block.hline(MET2, rep_x - 0.64, rep_x + 0.64, rep_y - 0.5, 0.32)
+
+    # its resistor, both ends at the bottom: srep up the left, VSS on the rail
+    rrep_y = -15.0
+    block.place("tia_rrep", rep_x, rrep_y)
+    end = rep_x - 2.835
+    for y in (rrep_y - 13.4, rrep_y - 12.6):
+        block.mcon(end, y)
+    block.rect(MET1, end - 0.3, rrep_y - 13.6, end + 0.3, rrep_y - 12.4)
+    block.via1(end, rrep_y - 13.0)
+    block.vline(MET2, end, rrep_y - 13.0, rep_y - 0.5, 0.32)
+    block.hline(MET2, end, rep_x - 0.48, rep_y - 0.5, 0.32)
+    for x in (rep_x + 2.4, rep_x + 3.27):
+        block.mcon(x, -27.95)
+
+    # gate resistors at the outer edges, VBCG around the bottom
+    rg_x, rg_y = 25.0, -1.5
+    rail = -29.5
+    for side in (-1, 1):
+        x = side * rg_x
+        block.place("tia_rg", x, rg_y)
+        block.stack(x, rg_y + 21.0, 4)
+        block.hline(MET4, min(x, side * 20.5), max(x, side * 20.5), rg_y + 21.0, 0.6)
+        block.via1(x, rg_y - 21.0)
+        block.vline(MET2, x, rail, rg_y - 21.0, 0.32)
+    block.hline(MET2, -rg_x, rg_x, rail, 0.32)
+    block.via1(rep_x, rep_y + 0.4)
+    block.hline(MET2, -rg_x, rep_x, rep_y + 0.4, 0.32)
+    block.vline(MET2, -rg_x, rail, rep_y + 0.4, 0.32)
+    block.label("VBCG", MET2, 0, rail)
+
+    # VSS rail on the ring of the degeneration resistors
+    block.hline(MET1, rep_x - 0.6, ref_x + 1.5, -27.95, 0.9)
+    for x in (-3.0, -1.5, 0.0, 1.5, 3.0):
+        block.mcon(x, rs_y - 4.745)
+    block.label("VSS", MET1, 0, -27.95)
+
+    # ports of the signal path
+    block.label("INP", MET2, 2.0, upper["INP"])
+    block.label("INN", MET2, -2.0, upper["INN"])
+    block.label("OUTP1", MET3, -0.945, 3.0)
+    block.label("OUTN1", MET3, 0.945, 3.0)
+
+    for first, second in (("top-1", "top1"), ("bottom-1", "bottom1")):
+        if abs(block.routes[first] - block.routes[second]) > 1e-6:
+            print(f"draw.py: warning: routes {first} and {second} differ in length",
+                  file=sys.stderr)
+    block.write()
+    return block
+
+
+# ----------------------------------------------------------------------------
+# postamp
+# ----------------------------------------------------------------------------
+
+def postamp():
+    block = Block("postamp")
+
+    # input pair, Dm A B B A A B B A Dm, A = xinp; each drain shared by two fingers
+    roles = ["D", "p", "n", "n", "p", "p", "n", "n", "p", "D"]
+    nets = {"p": ["tail", "OUTN", "tail"], "n": ["tail", "OUTP", "tail"]}
+    buses = {"OUTN": 1.05, "OUTP": 0.35, "tail": -0.85}
+    xs, _ = unit_row(block, "pa_pair", 2.1, roles, 0, [-0.48, 0, 0.48], nets, buses,
+                     (1.135, 2.37))
+    lines = {"p": 2.85, "n": 3.45}
+    gate_lines(block, xs, roles, 0, (0.24, 1.775), lines, {"p": [-1.0], "n": [1.0]})
+    block.label("INP", MET2, -1.0, lines["p"])
+    block.label("INN", MET2, 1.0, lines["n"])
+
+    # loads, Dm RLp RLn Dm
+    rl_y = 8.4
+    block.place("pa_rl", 0, rl_y)
+    for x in (-2.835, 2.835):
+        block.rect(LI, x - 0.705, rl_y + 3.6, x + 0.705, rl_y + 4.2)
+        block.rect(LI, x - 0.705, rl_y - 4.2, x + 0.705, rl_y - 3.6)
+    for x, net in ((-0.945, "OUTP"), (0.945, "OUTN")):
+        block.stack(x, rl_y - 2.6, 3)
+        block.vline(MET3, x, buses[net], rl_y - 2.6, 0.4)
+        block.via2(x, buses[net])
+        block.label(net, MET3, x, 2.0)
+    block.rect(MET1, -1.6, rl_y + 2.0, 1.6, rl_y + 3.65)
+    block.label("VDD", MET1, 0, rl_y + 2.8)
+
+    # tail, one row of 35 fingers, and its reference on the right
+    tail_y = -6.0
+    block.place("pa_tail", 0, tail_y)
+    strips = [-13.825 + 0.79 * k for k in range(36)]
+    for k, x in enumerate(strips):
+        block.via1(x, tail_y + (0.6 if k % 2 else -0.6))
+    block.hline(MET2, strips[1] - 0.16, strips[-1] + 0.16, tail_y + 0.6, 0.32)
+    block.hline(MET2, -14.395, 14.395, tail_y - 0.6, 0.32)
+    for x in (-2.1, 2.1):
+        block.via2(x, tail_y + 0.6)
+        block.vline(MET3, x, tail_y + 0.6, buses["tail"], 0.4)
+        block.via2(x, buses["tail"])
+
+    ref_x = 16.5
+    block.place("pa_ref", ref_x, tail_y)
+    block.rect(MET1, -13.66, tail_y + 2.16, ref_x + 0.23, tail_y + 2.39)
+    block.rect(MET1, ref_x - 0.51, tail_y + 2.0, ref_x - 0.28, tail_y + 2.39)
+    block.rect(LI, ref_x + 0.31, tail_y - 0.3, ref_x + 1.05, tail_y + 0.3)
+    block.label("VBN", MET1, ref_x - 2.0, tail_y + 2.275)
+
+    # VSS on the bottom of the tail ring and up its sides to the source bus
+    rail = tail_y - 2.785
+    block.hline(MET1, -14.565, ref_x + 1.05, rail, 0.23)
+    for x in [-13.0 + 2.0 * k for k in range(14)] + [ref_x - 0.5, ref_x + 0.5]:
+        block.mcon(x, rail)
+    for x in (-14.395, 14.395):
+        block.via1(x, tail_y - 0.6)
+        block.vline(MET1, x, rail, tail_y - 0.6, 0.32)
+        block.mcon(x, tail_y - 1.4)
+    block.label("VSS", MET1, 0, rail)
+
+    block.write()
+    return block
+
+
+if __name__ == "__main__":
+    tia_input()
+    postamp()
