@@ -49,12 +49,12 @@ netlists.
        window: a constant current only adds to the offset being cancelled,
        and the search still ends within one step above the threshold.
      - serious
-     - Open. The half unit must be present during the search and removed
-       (or reversed) once done rises, so that the residual is centred. That
-       changes the DAC ports and goes through a review of its own before it
-       is built. The first cut keeps the fixed half unit of the plan.
-     - link offset row and the model's calibration residual, both listed
-       in ``signoff/pending``.
+     - The half unit flows into IOP while DONE is low and into ION once
+       DONE rises, so the search window of one step moves down by half a
+       step and the residual is centred on the threshold (row C4).
+     - link offset row at every corner over 10 samples; the psr bench
+       prints the signed residual of each sample, which takes both signs
+       at every corner.
    * - 4
      - A PMOS-input StrongARM resets its outputs low. A NAND set-reset latch
        then reads 1 after every reset edge, the SAR keeps all six bits and
@@ -82,10 +82,11 @@ netlists.
        and run at 85 C grows if the DAC step and the offsets it cancels
        follow different temperature laws.
      - serious
-     - Offset at calibration budgeted at 10 mV. The drift sweep (calibrate
-       at one end of the range, hold the code, run at the other) is not
-       built yet and is listed.
-     - drift sweep, listed in ``signoff/pending``.
+     - Offset at calibration budgeted at 10 mV. The psr bench trims each
+       sample with its own comparator at the corner's temperature and then
+       holds the code at the other end of -40 to 85 C.
+     - project rows held_offset and held_supply_rejection at slow_hot and
+       slow_cold over 10 samples. The sweep over the whole range is listed.
    * - 7
      - 1/(omega Cgd) is 26 kOhm at 1 GHz against RG = 40 kOhm, so RG is
        small against it only to about 200 MHz, and the Cgd feedback trims
@@ -125,15 +126,14 @@ the shortest bench that shows it.
        postamp and buffer pairs, might move with temperature once the code
        is frozen.
      - minor
-     - Holds in part. The output step of one code, at ss and 1.62 V, is
-       4.60 mV at -40 C and 4.36 mV at 85 C (5.4 %). A cancelled offset of
-       33 mV, the worst before calibration in the signoff run, then moves by
-       about 1.8 mV once the code is frozen, on top of the
-       drift of the offsets themselves. A DAC current that tracks 1/RD would
-       remove this part. Still open and listed with the frozen-code sweep
-       under finding 6.
-     - dac_step bench at slow_cold and slow_hot (``signoff sim
-       signoff/jeltia.toml dac_step``, schematic).
+     - Held. With the DAC on its own diode the unit follows the bias,
+       whose current times RD rises about 45 % from -40 C to 85 C, while
+       a threshold offset of the postamp and buffer does not move. The
+       cancelled part of the offset is therefore kept small (regular
+       postamp pair, see finding F2), and the held-code rows bound what is
+       left.
+     - held_offset and held_supply_rejection rows; dac_step bench at every
+       corner and crossing.
    * - 10
      - A startup row taken on settling alone passes a bias that never
        starts, because a dead branch current is flat from the start.
@@ -151,9 +151,11 @@ the shortest bench that shows it.
      - The ac, noise and supply rows are binding on extracted transistors,
        so schematic figures of tia_input and postamp do not close them.
      - serious
-     - Held. The input stage and postamp are not drawn yet. Their layout,
-       extraction and the rows on the extracted netlist are listed.
-     - listed in ``signoff/pending``.
+     - Held. Both blocks are drawn by ``layout/draw.py``, cleared by drc
+       and lvs in their own configurations, and every ac, noise, psr,
+       step, link and plain run simulates their extracted netlists.
+     - ``signoff/tia_input.toml`` and ``signoff/postamp.toml`` (drc, lvs,
+       pex, one row each); the cells entries of ``benches/benches.toml``.
 
 3. Findings from the first cut
 ==============================
@@ -173,18 +175,203 @@ the shortest bench that shows it.
        drain capacitance and output conductance couple VDD into INP
        alone. At mid-code the two sides cancel (-52 dB).
      - serious
-     - Open. The calibrated code stays within a few codes of mid-scale for
-       the expected offset spread, but a cascoded DAC would remove the
-       dependence. Listed.
-     - psr bench at mid-code; a psr run at code 0 (schematic, tt).
+     - The DAC cells, their well and the local diode sit on a rail fed
+       from VDD through 1 kOhm and held by a 3.3 pF MIM (finding F1).
+     - psr bench at the code that each sample's own calibration picks, every
+       corner, 20 samples.
    * - 13
      - The buffer output common mode is lower than planned: 0.38 V at
        slow_cold and 0.32 V at slow_hot, where the postamp tail keeps
        0.28 V (operating point of the whole core, schematic). The comparator
        bench checks its decisions down to 0.42 V only.
      - minor
-     - None yet. The link bench calibrates and passes PRBS7 at slow_hot
-       and slow_cold over 10 samples each, so the comparator decides at
-       0.32 V. The comparator bench must add that common mode when the
-       corners are closed. Listed.
-     - link bench at every corner; comparator bench.
+     - The comparator testbench now runs at the common mode that the core
+       delivers at each corner (0.37 to 0.93 V), and the comparator was
+       shown to decide from 0.3 to 1.0 V (0.3 to 0.8 V at slow_cold) over
+       20 samples of the comparator alone (row C5).
+     - comparator bench; comparator rows at every corner.
+
+4. Review of the first cut
+==========================
+
+The first cut was read against the state of the part that each bench
+claims to measure. The table gives each case, the change made and the run
+that now covers it. Figures are from ``signoff run signoff/jeltia.toml``
+with tia_input and postamp extracted and the other blocks schematic,
+unless a command is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 30 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - C1
+     - The supply row held the DAC at mid-code, where the couplings of the
+       two sides cancel. Calibration picks codes 22 to 40, and at those
+       codes the worst sample reached -25.3 dB at slow_hot.
+     - blocking
+     - The psr bench first trims its own sample as the SAR does, each
+       decision taken by the comparator circuit in a 20 ns transient at
+       that corner, then runs the ac with DONE high. The coupling that
+       grows with the code was found in the DAC cells and removed there
+       (F1).
+     - supply_rejection row at every corner over 20 samples: worst
+       -34.0 dB (fast_cold).
+   * - C2
+     - The startup bench loaded the bias with stand-ins and settled in
+       268 ns at slow_cold, against 436 ns with the real core.
+     - blocking
+     - The startup bench runs the whole analog core at mid-code with the
+       fixture loads, and settles on every bias branch, IDAC and the MSB
+       cell of the DAC. VBP and the DAC gate line got start-up pull-downs
+       and the reference pair a quarter of its gate area (notes on bias
+       settling and the DAC gate line).
+     - startup row, both ramps, every corner: worst 204 ns at slow_cold.
+       bias_no_startup is still caught.
+   * - C3
+     - The PMOS source of VBCG was in triode at slow_hot.
+     - serious
+     - Stack rebuilt (R2).
+     - saturation_margin row.
+   * - C4
+     - The half unit was on for the whole search, so every residual was
+       positive.
+     - serious
+     - The DAC takes DONE and steers the half unit into IOP during the
+       search and into ION after it.
+     - offset row; the psr bench prints each sample's signed residual,
+       which takes both signs at every corner.
+   * - C5
+     - The comparator was characterised at 0.70 V, while the buffer
+       delivers 0.28 to 0.83 V.
+     - serious
+     - The comparator bench takes its common mode from the core's
+       operating point at each corner (0.37 to 0.93 V). Its input pair
+       went to 160/0.15 and its latch devices doubled, and its internal
+       strobe edge was slowed so that it integrates for a sensible time at
+       fast_cold (notes on comparator offset and integration time).
+     - comparator_offset_sigma row, 3 mV, every corner over 10 samples:
+       worst 1.93 mV (slow_hot). comparator_decisions row at plus and
+       minus 2 mV beyond each sample's offset.
+   * - C6
+     - The plain stage floated its gates on 40 kOhm, so its noise was
+       dominated by those resistors.
+     - serious
+     - The plain stage has no Cc and no RG and takes its gates from the
+       VBCG line itself, with every other device the same.
+     - plain bench at every corner; ``tests/test_plain.py`` checks that
+       it follows tia_input.
+   * - C7
+     - Calibration started before the input stage was biased at
+       slow_cold.
+     - serious
+     - The SAR waits 24 cycles (42 in all). The link windows moved after
+       DONE (idle 1000 to 1080 ns, data from 1100 ns).
+     - link at slow_cold without mismatch: 1.469 mV before calibration
+       against 1.470 mV from the operating point at mid-code with DONE
+       low (psr bench), both on the same netlists.
+   * - C8
+     - The DAC unit spread 39 % against the reference over corners.
+     - minor
+     - The cells take their gate from a local diode of the same half
+       cells, fed by IDAC from the bias.
+     - dac_step bench at every corner: code step 4.0 to 5.6 mV, range at
+       least plus or minus 123 mV.
+   * - C9
+     - Noise above 1 GHz is outside the noise row, but the slicer sees it.
+     - minor
+     - The sensitivity will be computed by the model on whole-band noise.
+     - listed with the model in ``signoff/pending``.
+
+5. Review of the revised plan
+=============================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 30 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - R1
+     - A MIM on the DAC gate line stretches its settling and does not
+       change the supply gain.
+     - serious
+     - No capacitor on the gate line. The mechanism that the plan named
+       (the postamp's common mode through an unbalanced chain) was tested
+       and is not the dominant one: with the chain balanced by an ideal
+       current it keeps about -40 dB. The DAC cells' own coupling is (F1).
+     - startup and psr rows; note on DAC supply coupling.
+   * - R2
+     - 100 mV of saturation margin does not fit the first-cut stack at
+       slow_hot.
+     - serious
+     - Low-threshold CG pair of 32 um, sinks of 64 um with 600 Ohm, a 4 um
+       replica, a regular postamp pair of 24 um over a 140 um tail,
+       low-threshold followers over 80 um sinks, and 0.9 of the reference
+       current in the sinks (note on saturation margin).
+     - saturation_margin row, 100 mV at every corner over 10 samples; the
+       same row at 50 mV in ``signoff/crossings.toml``.
+   * - R3
+     - DONE rose inside the idle window of the link bench.
+     - minor
+     - Windows moved after DONE.
+     - link rows.
+   * - R4
+     - Dropping the wire loads of a drawn block would drop the routes
+       between blocks.
+     - minor
+     - The estimates in the top level are all routes between blocks and
+       stay. The plain comparison is printed schematic against schematic
+       in the README, with the extracted figures beside it.
+     - ac row on the extracted netlists; plain bench.
+
+6. Findings since
+=================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 30 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - F1
+     - With the code trimmed by the comparator the worst sample at
+       slow_cold gave -21.7 dB, rising 20 dB a decade. The DAC cells'
+       drain junctions and overlaps couple their supply into whichever
+       side they are steered to.
+     - blocking
+     - Cells, their well and the local diode on a rail fed through 1 kOhm
+       and held by a 3.3 pF MIM.
+     - supply_rejection and held_supply_rejection rows.
+   * - F2
+     - The low-threshold postamp pair raised the spread of the output
+       offset from 27 to 40 mV sigma at tt, and the code held from -40 C
+       to 85 C then left 20 mV at slow_cold, because the DAC current
+       follows the bias while a threshold offset does not.
+     - serious
+     - Regular postamp pair, wider, with a wider tail.
+     - held_offset row at slow_hot and slow_cold over 10 samples: worst
+       11.1 mV (slow_cold).
+   * - F3
+     - A single-row CG layout gave -47.6 dB against -59.8 dB on the
+       schematic, from unequal neighbours of the P and N nets.
+     - serious
+     - Two mirrored rows (note on the supply symmetry of tia_input).
+     - psr bench on the extracted blocks.
+   * - F4
+     - At the hot low-passive slow crossing the postamp tail keeps only
+       50 mV, and every current of the constant-gm bias is about 40 %
+       above typical there.
+     - minor
+     - Met at 50 mV. The crossing stays as a row.
+     - saturation_margin row of ``signoff/crossings.toml``.

@@ -56,7 +56,7 @@ xmn3     VBP      nref     VSS      VSS  sky130_fd_pr__nfet_01v8  l=6       w=21
 xmp1     VBP      VBP      VDD      VDD  sky130_fd_pr__pfet_01v8  l=3       w=60      nf=6       ad=8.70   as=11.60  pd=61.74  ps=82.32  $ gm/ID 10.6, same geometry as the output sources
 
 * Each is a copy of xmp1 and keeps 1.4 % from 0.3 V to VDD - 0.35 V at 1.62 V.
-xmp3     VBN_TIA  VBP      VDD      VDD  sky130_fd_pr__pfet_01v8  l=3       w=60      nf=6       ad=8.70   as=11.60  pd=61.74  ps=82.32  $ TIA
+xmp3     VBN_TIA  VBP      VDD      VDD  sky130_fd_pr__pfet_01v8  l=3       w=54      nf=6       ad=7.83   as=10.44  pd=55.74  ps=74.32  $ TIA, 0.9 of the others: 290 uA in each sink
 xmp4     VBCG     VBP      VDD      VDD  sky130_fd_pr__pfet_01v8  l=3       w=60      nf=6       ad=8.70   as=11.60  pd=61.74  ps=82.32  $ common gate
 xmp5     VBN_PA   VBP      VDD      VDD  sky130_fd_pr__pfet_01v8  l=3       w=60      nf=6       ad=8.70   as=11.60  pd=61.74  ps=82.32  $ post amplifier
 xmp6     VBN_BUF  VBP      VDD      VDD  sky130_fd_pr__pfet_01v8  l=3       w=60      nf=6       ad=8.70   as=11.60  pd=61.74  ps=82.32  $ output buffer
