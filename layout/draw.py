@@ -19,6 +19,11 @@ MET3, VIA3 = (70, 20), (70, 44)
 MET4 = (71, 20)
 TEXT = {MET1: 5, MET2: 5, MET3: 5, MET4: 5}
 
+# cut, cut size, lower metal and pad, upper metal and pad
+VIAS = {1: (VIA1, 0.15, MET1, 0.32, MET2, 0.32),
+        2: (VIA2, 0.2,  MET2, 0.4,  MET3, 0.6),
+        3: (VIA3, 0.2,  MET3, 0.6,  MET4, 0.6)}
+
 
 # ----------------------------------------------------------------------------
 # Drawing helpers
@@ -75,20 +80,20 @@ class Block:
         self.box(MCON, x, y, 0.17)
         self.box(MET1, x, y, 0.29)
 
+    def via(self, level, x, y):
+        cut, size, below, below_pad, above, above_pad = VIAS[level]
+        self.box(cut, x, y, size)
+        self.box(below, x, y, below_pad)
+        self.box(above, x, y, above_pad)
+
     def via1(self, x, y):
-        self.box(VIA1, x, y, 0.15)
-        self.box(MET1, x, y, 0.32)
-        self.box(MET2, x, y, 0.32)
+        self.via(1, x, y)
 
     def via2(self, x, y):
-        self.box(VIA2, x, y, 0.2)
-        self.box(MET2, x, y, 0.4)
-        self.box(MET3, x, y, 0.6)
+        self.via(2, x, y)
 
     def via3(self, x, y):
-        self.box(VIA3, x, y, 0.2)
-        self.box(MET3, x, y, 0.6)
-        self.box(MET4, x, y, 0.6)
+        self.via(3, x, y)
 
     def stack(self, x, y, top):
         """Vias from met1 up to met2, met3 or met4."""

@@ -6,13 +6,16 @@ rail that it shares with the framer logic. The photodiode (200 fF) drives
 INP, and a matching dummy on the same cathode node drives INN, so supply
 noise coupled through the two capacitances arrives in common mode.
 
-The input stage is a common-gate pair with capacitor cross-coupling: each
-gate is driven from the opposite source through a 0.5 pF MIM capacitor,
-which raises the input transconductance by about (1 + A), A = Cc/(Cc + Cgs).
-A resistor-loaded postamp and NMOS source followers follow. A 6-bit PMOS
-current DAC nulls the offset, steered by a successive-approximation search
-in SystemVerilog that reads a StrongARM comparator on the outputs after
-power-up and then freezes the code.
+The input stage is a low-threshold common-gate pair with capacitor
+cross-coupling: each gate is driven from the opposite source through a
+0.5 pF MIM capacitor, which raises the input transconductance by about
+(1 + A), A = Cc/(Cc + Cgs). A resistor-loaded postamp and low-threshold
+NMOS source followers follow. A 6-bit PMOS current DAC nulls the offset. Its
+cells take their gate from a local diode fed by the bias, sit on a filtered
+rail, and carry a half unit that flows into IOP during the search and into
+ION once DONE rises. A successive-approximation search in SystemVerilog
+reads a StrongARM comparator on the outputs after power-up and then freezes
+the code.
 
 ```
  cathode (VDD)
@@ -23,8 +26,8 @@ power-up and then freezes the code.
    |        |     |   RD = 1.3 k loads            RL loads    followers  |   (100 fF each)
    +--------+-----+                                                     |
             ^                                                           v
-        [dac: 6-bit PMOS, 0.73 uA unit] <-- D[5:0] --[cal_sar.sv]<-- [comparator]
-                                                      ^   ^    strobe -->
+        [dac: 6-bit PMOS, 0.73 uA unit, half unit by DONE] <-- D[5:0] --[cal_sar.sv]<-- [comparator]
+            ^ IDAC                                      ^   ^    strobe -->
  [bias: constant-gm, start-up] -> every block     CLK 50 MHz, RST_N  -> DONE
 ```
 
@@ -32,51 +35,83 @@ power-up and then freezes the code.
 
 The table below gives the worst figure over the corners (tt, slow_hot,
 slow_cold, fast_cold) and, where the row asks for it, over the fixed-seed
-mismatch samples. Every figure comes from the run `signoff run
-signoff/jeltia.toml` (all benches, schematic netlists with estimated wire
-loads, no block extracted yet). No figure here comes from the model or from
-an extracted layout.
+mismatch samples. Every figure comes from `signoff run signoff/jeltia.toml`
+as CI runs it. tia_input and postamp are drawn, and every bench simulates
+their netlists extracted by Magic (capacitance). The bias, buffer, DAC and
+comparator are schematic netlists with estimated loads of the routes
+between blocks, as the specification draws only the input stage and the
+postamp. No figure here comes from the model.
 
 | Row                                  | Limit          | Worst       | Where                 | Status  |
 |--------------------------------------|----------------|-------------|-----------------------|---------|
-| Transimpedance at 100 MHz            | 64 dBOhm min   | 67.9 dBOhm  | fast_cold             | met     |
-| Bandwidth (-3 dB)                    | 600 MHz min    | 1234 MHz    | slow_hot              | met     |
-| Input-referred noise, 1 MHz to 1 GHz | 450 nA max     | 318 nA      | fast_cold             | met     |
-| Supply to differential output        | -25 dB max     | -27.0 dB    | slow_hot, sample 16   | met     |
-| Step overshoot (OUTP-OUTN, INP-INN)  | 10 % max       | 4.5 %       | slow_hot              | met     |
-| Bias start-up, 10 ns and 10 us ramps | 300 ns max     | 268 ns      | slow_cold, 10 ns ramp | met     |
-| Eye height at tt (function_typical)  | 20 mV min      | 59.5 mV     | tt                    | met     |
-| Eye height, 10 samples a corner      | 20 mV min      | 47.2 mV     | fast_cold, sample 3   | met     |
-| Offset after calibration             | 15 mV max      | 10.8 mV     | slow_cold, sample 1   | met     |
-| Offset before calibration (reported) | none           | 33.0 mV     | over 40 samples       | stretch |
-| Calibration time                     | 64 cycles max  | 34 cycles   | every sample          | met     |
-| Power at tt                          | 14 mW max      | 6.42 mW     | tt                    | met     |
+| Transimpedance at 100 MHz            | 64 dBOhm min   | 70.3 dBOhm  | fast_cold             | met     |
+| Bandwidth (-3 dB)                    | 600 MHz min    | 737 MHz     | slow_hot              | met     |
+| Input-referred noise, 1 MHz to 1 GHz | 450 nA max     | 288 nA      | slow_hot              | met     |
+| Supply to differential output, at each sample's calibrated code | -25 dB max | -35.2 dB | fast_cold, sample 20 | met |
+| Step overshoot (OUTP-OUTN, INP-INN)  | 10 % max       | 4.2 %       | slow_hot              | met     |
+| Bias start-up on the whole core, 10 ns and 10 us ramps | 300 ns max | 202 ns | slow_cold, 10 ns ramp | met |
+| Eye height at tt (function_typical)  | 20 mV min      | 74.2 mV     | tt                    | met     |
+| Eye height, 10 samples a corner      | 20 mV min      | 61.2 mV     | fast_cold, sample 1   | met     |
+| Offset after calibration             | 15 mV max      | 6.1 mV      | slow_hot, sample 2    | met     |
+| Offset before calibration (reported) | none           | 40.5 mV     | over 40 samples       | stretch |
+| Calibration time                     | 64 cycles max  | 42 cycles   | every sample          | met     |
+| Power at tt                          | 14 mW max      | 6.18 mW     | tt                    | met     |
+| Noise, stretch                       | 350 nA max     | 288 nA      | slow_hot              | met     |
 | Model rows, logic bench, reset, flow | see limits     | not built   |                       | pending |
 
-Every row met here is met on schematic netlists only. The specification
-binds the signal-path rows on extracted transistors, and the input stage and
-postamp are not drawn yet, so these rows are not closed.
+The project adds rows of its own, in the same run. The first two hold a
+code trimmed at the corner's temperature and kept at the other end of
+-40 to 85 C.
 
-The same run measured the input stage with its coupling capacitors removed
-and its gates tied to bias (the plain bench) at tt. The table compares it
-with the cross-coupled stage, both without mismatch. The supply figure of
-the cross-coupled stage without mismatch comes from `signoff sim
-signoff/jeltia.toml psr --corner tt --samples 0`, because the row itself
-runs only mismatch samples.
+| Row                                    | Limit       | Worst     | Where                 |
+|----------------------------------------|-------------|-----------|-----------------------|
+| Offset at a held code                  | 15 mV max   | 7.9 mV    | slow_cold, sample 10  |
+| Supply gain at a held code             | -25 dB max  | -34.8 dB  | slow_cold, sample 10  |
+| Comparator offset sigma at the core's own output common mode | 3 mV max | 2.0 mV | slow_hot, 10 samples |
+| Comparator decisions at plus and minus 2 mV beyond its offset | all right | all right | every sample |
+| Saturation margin, signal path, bias outputs, DAC sources | 100 mV min | 125 mV | tt, sample 3 |
 
-| Figure at tt                    | Plain common gate | Cross-coupled |
-|---------------------------------|-------------------|---------------|
-| Transimpedance at 100 MHz       | 69.8 dBOhm        | 69.5 dBOhm    |
-| Input-referred noise            | 557 nA            | 315 nA        |
-| Supply to differential output   | -57.3 dB          | -57.0 dB      |
+`signoff run signoff/crossings.toml` runs the shortest benches at four
+crossings of process, supply, temperature and passives (slow_cold is a
+corner of the main run). It ends SIGNOFF PASS: saturation margin 57 mV
+against 50 mV (ss, 1.62 V, 85 C, low passives, sample 9), transimpedance
+69.95 dBOhm, bandwidth 703 MHz (ff, 1.62 V, 85 C, high passives), noise
+344 nA, overshoot 4.2 %, start-up 202 ns, and every comparator decision
+right. The full table of the crossings is in `doc/crossings.rst`.
 
-The cross-coupling cuts the input-referred noise by about 43 % at the same
-current.
+The drawn blocks pass their own sign-off, each with one row on the block
+alone with its real loads, extracted: `signoff/tia_input.toml` (stage
+transimpedance 60.8 dBOhm at fast_cold against 60, bandwidth 884 MHz at
+slow_hot against 800) and `signoff/postamp.toml` (gain 10.6 dB against 9,
+bandwidth 4514 MHz against 3500). Both end SIGNOFF PASS with drc, lvs and
+pex.
+
+The plain stage, the input stage with both Cc and both RG removed and its
+gates on the VBCG line itself, with the same devices and currents, is
+compared below without mismatch, schematic against schematic (`signoff
+sim signoff/jeltia.toml plain|ac|noise|psr --corner C --samples 0
+--schematic`), with the extracted figures in brackets. The psr figure of
+the cross-coupled stage is at the code its own trim picks (code 31), the
+plain stage's at mid-code.
+
+| Corner    | Zt, plain (dBOhm) | Zt, CCC     | BW, plain (MHz) | BW, CCC (MHz) | Noise, plain (nA) | Noise, CCC (nA) | Supply, plain (dB) | Supply, CCC (dB) |
+|-----------|-------------------|-------------|-----------------|---------------|-------------------|-----------------|--------------------|------------------|
+| tt        | 71.80             | 71.78 (71.77) | 1008          | 992 (848)     | 303               | 293 (287)       | -51.5              | -59.9 (-59.9)    |
+| slow_hot  | 73.13             | 73.11 (73.02) | 878           | 861 (737)     | 310               | 294 (288)       | -48.4              | -56.1 (-56.2)    |
+| slow_cold | 73.01             | 72.99 (72.87) | 947           | 920 (786)     | 254               | 244 (239)       | -47.3              | -54.9 (-54.9)    |
+| fast_cold | 70.23             | 70.21 (70.27) | 1169          | 1154 (988)    | 294               | 288 (284)       | -53.3              | -62.2 (-62.4)    |
+
+At equal currents the cross-coupling buys 2 to 5 % less input-referred
+noise and a lower input impedance, and costs 1.5 to 3 % of bandwidth,
+because in this sizing the pole at OUTP1 (RD against the postamp input),
+not the input pole, sets the bandwidth. It does not buy transimpedance.
 
 The supply rejection rests on the dummy matching the photodiode. With the
 dummy at 220 fF instead of 200 fF (`make psr-dummy`, slow_hot, 20 samples,
-schematic) the worst supply gain is -21.5 dB, so a 10 % difference is
-already too much. The datasheet will state the matching needed.
+tia_input and postamp extracted) the worst supply gain is -21.3 dB and every
+sample misses -25 dB, so a 10 % difference is already too much. The make
+target exits with an error for that reason. The datasheet will state the
+matching needed.
 
 Every item that is not met or not built yet stands in `signoff/pending`
 with its reason. The design review of the plan and the cases found since
@@ -89,23 +124,22 @@ Two commands do all the set-up and the work on a fresh machine:
 
 | Command     | What it does                                                                 |
 |-------------|------------------------------------------------------------------------------|
-| `make demo` | builds the gm/ID tables and the logic, then runs the whole circuit at tt (the link bench) and prints its figures |
+| `make demo` | builds the gm/ID tables, the logic and the drawn blocks, then runs the whole circuit at tt (the link bench) and prints its figures |
 | `make test` | everything CI runs before sign-off: the builds, the pytest suite and the check that the generated PRBS7 source is current |
 
-`.ci/run` installs the Python packages it uses, runs `make test`, runs
-`signoff run` whole on each configuration in `signoff/`, prints
-`signoff/pending`, and fails on SIGNOFF FAIL or ERROR.
+`.ci/run` installs the Python packages it uses (NumPy, pytest, gdstk),
+runs `make test`, runs `signoff run` whole on each configuration in
+`signoff/`, prints `signoff/pending`, and fails on SIGNOFF FAIL or ERROR.
 
 The project needs `signoff`, the sign-off command installed on this
-machine, besides ngspice 45 with XSPICE and d_cosim, Icarus Verilog, GNU
-make, Python 3 with NumPy and pytest, and the SKY130 PDK under
+machine, besides ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Magic,
+GNU make, Python 3 with NumPy, pytest and gdstk, and the SKY130 PDK under
 `$PDK_ROOT`. Only a last line of SIGNOFF PASS from `signoff run` is signed
 off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
-One link run at slow_cold takes 18.2 s of CPU (user time of `signoff sim
-signoff/jeltia.toml link --corner slow_cold --samples 0`, one ngspice
-thread). The whole `signoff run` took 2 min 8 s on 8 cores (13.7
-core-minutes of user time).
+The whole `signoff run signoff/jeltia.toml` took 7 min 40 s on 8 cores
+(55.4 core-minutes of user time). The crossings took 36 s (3.7
+core-minutes), and each drawn block under 7 s.
 
 ## 3. Blocks
 
@@ -115,13 +149,13 @@ which is SystemVerilog run in co-simulation.
 
 | Block        | File                   | Contents                                                        |
 |--------------|------------------------|-----------------------------------------------------------------|
-| bias         | spice/bias.spice       | beta multiplier on res_high_po, start-up, PMOS mirror outputs   |
-| tia_input    | spice/tia_input.spice  | CG pair, 2 x 0.5 pF MIM Cc, 40 kOhm RG, 1.3 kOhm RD, degenerated sinks, gate-bias replica |
-| postamp      | spice/postamp.spice    | NMOS pair, res_high_po loads, tail sink                         |
-| buffer       | spice/buffer.spice     | NMOS source followers with sinks                                |
-| dac          | spice/dac.spice        | 6 binary PMOS bits of unit half cells, fixed half unit, steering switches |
+| bias         | spice/bias.spice       | beta multiplier on res_high_po, start-up with pull-downs on VBP and IDAC, PMOS mirror outputs, NMOS sink IDAC |
+| tia_input    | spice/tia_input.spice  | low-threshold CG pair, 2 x 0.5 pF MIM Cc, 40 kOhm RG, 1.3 kOhm RD, degenerated sinks, gate-bias replica (drawn) |
+| postamp      | spice/postamp.spice    | NMOS pair, res_high_po loads, tail sink (drawn)                 |
+| buffer       | spice/buffer.spice     | low-threshold NMOS source followers with sinks                  |
+| dac          | spice/dac.spice        | filtered cell rail, local diode, 6 binary PMOS bits of unit half cells, half unit steered by DONE, steering switches |
 | comparator   | spice/comparator.spice | PMOS-input StrongARM, NOR set-reset latch                       |
-| cal_sar      | rtl/cal_sar.sv         | wait 16 cycles, 3 cycles a bit, freeze and done                 |
+| cal_sar      | rtl/cal_sar.sv         | wait 24 cycles, 3 cycles a bit, freeze and done                 |
 | top level    | spice/jeltia.spice     | jeltia_core (analog) and jeltia (with spice/cal_logic.spice)    |
 
 `spice/cal_logic.spice` runs `cal_sar` in Icarus through d_cosim behind
@@ -133,36 +167,54 @@ of the compiled logic) only in files that a deck includes.
 The blocks were sized from gm/ID tables built by `scripts/gmid.py` from
 ngspice sweeps (`make gmid`, summary in `doc/gmid_summary.txt`).
 
-## 4. Benches
+## 4. Layout
+
+`layout/devices.tcl` draws every device of tia_input and postamp with
+Magic's generators, and `layout/draw.py` (gdstk) places and wires them into
+`build/gds/tia_input.gds` and `build/gds/postamp.gds`. `make layout` builds
+both, and the GDS is never committed. The CG pair and the sinks sit in two
+mirrored rows of common-centroid units with dummies at the ends, RD and RL
+are interdigitated between dummies, the two Cc are mirror images wired to
+the opposite sources by routes of equal length, and the postamp pair is
+common-centroid. tia_input is 51.9 x 58.8 um and postamp 32.3 x 21.9 um.
+`layout/plot.py` made `doc/tia_input_layout.png` and
+`doc/postamp_layout.png`.
+
+## 5. Benches
 
 Every bench drives the photodiode model (a current source and 200 fF from
 the cathode node to INP) with 100 fF of pad, and a matching 200 fF and
-100 fF on INN, with the cathode node on VDD. The DAC sits at mid-code
-outside the link bench. The figures are computed by `jeltia/post.py` from
-the tables that the decks write, with the measurements in
-`jeltia/measure.py` and their tests in `tests/`.
+100 fF on INN, with the cathode node on VDD (`benches/fixture.inc`). The
+blocks, simulator settings and benches are listed once in
+`benches/benches.toml`, which every configuration includes. The figures
+are computed by `jeltia/post.py` from the tables that the decks write, with
+the measurements in `jeltia/measure.py` and their tests in `tests/`.
 
-| Bench   | Deck              | Figures                                                         |
-|---------|-------------------|-----------------------------------------------------------------|
-| ac      | benches/ac.sp     | zt_db, bw_mhz                                                   |
-| noise   | benches/noise.sp  | irn_na (.noise on the sparse solver)                            |
-| psr     | benches/psr.sp    | supply_gain_db                                                  |
-| step    | benches/step.sp   | overshoot_pct (worst of OUTP-OUTN and INP-INN), cm_peak_mv      |
-| startup | benches/startup.sp| settle_ns of every bias branch current from the ramp end        |
-| link    | benches/link.sp   | eye_height_mv, offset_mv, offset_precal_mv, cal_cycles, power_mw|
-| plain   | benches/plain.sp  | zt_db, irn_na, supply_gain_db of the stage without cross-coupling |
-| ktc     | benches/ktc.sp    | kT/C of a res_high_po and 1 pF, the known answer for .noise     |
-| bias_dc | benches/bias_dc.sp| supply sensitivity of the reference current                     |
-| comparator | benches/comparator.sp | decisions at +2 mV and -2 mV a cycle after the strobe, offset |
-| cal_logic | benches/cal_logic.sp | SAR in co-simulation against a stand-in comparator         |
-| dac_step | benches/dac_step.sp | differential output at mid-code and eight codes above        |
+| Bench      | Deck                 | Figures                                                         |
+|------------|----------------------|-----------------------------------------------------------------|
+| ac         | benches/ac.sp        | zt_db, bw_mhz (DAC at mid-code, DONE high)                      |
+| noise      | benches/noise.sp     | irn_na (.noise on the sparse solver, DAC at mid-code)           |
+| psr        | benches/psr.sp       | trims the sample by the comparator at the corner, then supply_gain_db, code and the residual |
+| drift      | benches/psr.sp       | the same trim, then held_offset_mv and held_supply_gain_db at the other end of -40 to 85 C |
+| step       | benches/step.sp      | overshoot_pct (worst of OUTP-OUTN and INP-INN), cm_peak_mv      |
+| startup    | benches/startup.sp   | settle_ns of every bias branch, IDAC and the DAC MSB cell, whole core at mid-code |
+| headroom   | benches/headroom.sp  | margin_mv (smallest saturation margin, and the device), common modes, offsets at mid-code |
+| comparator | benches/comparator.sp| offset_mv and decisions at plus and minus 2 mV, at the core's own output common mode |
+| link       | benches/link.sp      | eye_height_mv, offset_mv, offset_precal_mv, cal_cycles, power_mw |
+| plain      | benches/plain.sp     | zt_db, bw_mhz, irn_na, supply_gain_db of the stage without cross-coupling |
+| ktc        | benches/ktc.sp       | kT/C of a res_high_po and 1 pF, the known answer for .noise     |
+| bias_dc    | benches/bias_dc.sp   | supply sensitivity of the reference current and of IDAC         |
+| cal_logic  | benches/cal_logic.sp | SAR in co-simulation against a stand-in comparator              |
+| dac_step   | benches/dac_step.sp  | code step and range of the DAC on the whole core                |
 
-No row uses the last five benches, so `signoff run` skips them. They are
+No row uses the last four benches, so `signoff run` skips them. They are
 run one corner at a time with `signoff sim signoff/jeltia.toml BENCH
 --corner CORNER`, and the kT/C deck also runs under pytest
 (`tests/test_ktc.py`), which checks it against kT/C within 2 %.
 
-Two faults are planted as patches in `tests/faults/` and run by signoff:
-the coupling capacitors returned to their own sources (aimed at the
-bandwidth row) and the bias start-up pull-down left out (aimed at the
-startup row).
+Three faults are planted as patches in `tests/faults/` and run by
+signoff: the coupling capacitors returned to their own sources in the
+netlist and the drawing alike (aimed at the bandwidth row), the bias
+start-up pull-down left out (aimed at the startup row), and one Cc drawn
+with its plates exchanged (caught by lvs of tia_input). All three are
+caught.
