@@ -220,7 +220,7 @@ unless a command is named.
        grows with the code was found in the DAC cells and removed there
        (F1).
      - supply_rejection row at every corner over 20 samples: worst
-       -34.0 dB (fast_cold).
+       -35.2 dB (fast_cold).
    * - C2
      - The startup bench loaded the bias with stand-ins and settled in
        268 ns at slow_cold, against 436 ns with the real core.
@@ -230,7 +230,7 @@ unless a command is named.
        cell of the DAC. VBP and the DAC gate line got start-up pull-downs
        and the reference pair a quarter of its gate area (notes on bias
        settling and the DAC gate line).
-     - startup row, both ramps, every corner: worst 204 ns at slow_cold.
+     - startup row, both ramps, every corner: worst 202 ns at slow_cold.
        bias_no_startup is still caught.
    * - C3
      - The PMOS source of VBCG was in triode at slow_hot.
@@ -255,7 +255,7 @@ unless a command is named.
        strobe edge was slowed so that it integrates for a sensible time at
        fast_cold (notes on comparator offset and integration time).
      - comparator_offset_sigma row, 3 mV, every corner over 10 samples:
-       worst 1.93 mV (slow_hot). comparator_decisions row at plus and
+       worst 2.01 mV (slow_hot). comparator_decisions row at plus and
        minus 2 mV beyond each sample's offset.
    * - C6
      - The plain stage floated its gates on 40 kOhm, so its noise was
@@ -361,7 +361,7 @@ unless a command is named.
      - serious
      - Regular postamp pair, wider, with a wider tail.
      - held_offset row at slow_hot and slow_cold over 10 samples: worst
-       11.1 mV (slow_cold).
+       7.9 mV (slow_cold).
    * - F3
      - A single-row CG layout gave -47.6 dB against -59.8 dB on the
        schematic, from unequal neighbours of the P and N nets.
@@ -369,9 +369,11 @@ unless a command is named.
      - Two mirrored rows (note on the supply symmetry of tia_input).
      - psr bench on the extracted blocks.
    * - F4
-     - At the hot low-passive slow crossing the postamp tail keeps only
-       50 mV, and every current of the constant-gm bias is about 40 %
-       above typical there.
+     - At the hot low-passive slow crossing every current of the
+       constant-gm bias is about 40 % above typical, and the postamp tail
+       keeps 57 mV over 10 samples.
      - minor
-     - Met at 50 mV. The crossing stays as a row.
+     - Met against 50 mV. The crossing stays as a row, with the
+       transimpedance, bandwidth, noise, stability, start-up and comparator
+       rows beside it (``doc/crossings.rst``).
      - saturation_margin row of ``signoff/crossings.toml``.

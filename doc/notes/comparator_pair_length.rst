@@ -33,3 +33,7 @@ sits near 0.42 V at that corner, so the case does not arise in the circuit.
 The pair's gate capacitance reaches about 90 fF an input when the strobe is
 high, which nearly doubles the buffer's 100 fF load during evaluation. The
 link bench includes it.
+
+The pair has since grown to 160/0.15, once the comparator was characterised
+at the core's own output common mode (note on comparator offset over the
+common-mode range).

@@ -24,3 +24,7 @@ finger to a 0.75 um finger overshoots.
 The half cell keeps w = 0.75 and takes l = 4.5, sized by simulation. The
 unit current is 0.73 uA at tt, 0.66 uA at slow_cold, 0.65 uA at slow_hot
 and 0.82 uA at fast_cold (operating point of bias and DAC, schematic).
+
+The cells now take their gate from a local diode of the same half cells,
+which removes the ratio to the bias diode altogether, and the half cell is
+0.5/3 (note on DAC gate line settling).
