@@ -139,7 +139,8 @@ off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 The whole `signoff run signoff/jeltia.toml` took 7 min 40 s on 8 cores
 (55.4 core-minutes of user time). The crossings took 36 s (3.7
-core-minutes), and each drawn block under 7 s.
+core-minutes), and each drawn block under 7 s. The whole of `.ci/run` on a
+clean clone took 9 min 10 s (63.7 core-minutes).
 
 ## 3. Blocks
 
