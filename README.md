@@ -90,9 +90,9 @@ The plain stage, the input stage with both Cc and both RG removed and its
 gates on the VBCG line itself, with the same devices and currents, is
 compared below without mismatch, schematic against schematic (`signoff
 sim signoff/jeltia.toml plain|ac|noise|psr --corner C --samples 0
---schematic`), with the extracted figures in brackets. The psr figure of
-the cross-coupled stage is at the code its own trim picks (code 31), the
-plain stage's at mid-code.
+--schematic`), with the extracted figures in brackets. The cross-coupled
+figures are at the code that its own trim picks (code 31 without
+mismatch) and its noise at mid-code, the plain stage's at mid-code.
 
 | Corner    | Zt, plain (dBOhm) | Zt, CCC     | BW, plain (MHz) | BW, CCC (MHz) | Noise, plain (nA) | Noise, CCC (nA) | Supply, plain (dB) | Supply, CCC (dB) |
 |-----------|-------------------|-------------|-----------------|---------------|-------------------|-----------------|--------------------|------------------|
@@ -185,21 +185,26 @@ common-centroid. tia_input is 51.9 x 58.8 um and postamp 32.3 x 21.9 um.
 
 Every bench drives the photodiode model (a current source and 200 fF from
 the cathode node to INP) with 100 fF of pad, and a matching 200 fF and
-100 fF on INN, with the cathode node on VDD (`benches/fixture.inc`). The
-blocks, simulator settings and benches are listed once in
+100 fF on INN, with the cathode node on VDD (`benches/fixture.inc`).
+Every bench but noise, plain, dac_step and comparator first trims its
+sample as the SAR does (`benches/trim.inc`): most significant bit first, a
+bit kept while the comparator circuit, strobed once in a 20 ns transient at
+that corner, reports OUTP above OUTN. It then raises DONE, stops the
+strobe and measures the part at that code. The noise bench holds mid-code.
+The blocks, simulator settings and benches are listed once in
 `benches/benches.toml`, which every configuration includes. The figures
 are computed by `jeltia/post.py` from the tables that the decks write, with
 the measurements in `jeltia/measure.py` and their tests in `tests/`.
 
 | Bench      | Deck                 | Figures                                                         |
 |------------|----------------------|-----------------------------------------------------------------|
-| ac         | benches/ac.sp        | zt_db, bw_mhz (DAC at mid-code, DONE high)                      |
+| ac         | benches/ac.sp        | zt_db, bw_mhz at the code that the sample's own trim picks      |
 | noise      | benches/noise.sp     | irn_na (.noise on the sparse solver, DAC at mid-code)           |
-| psr        | benches/psr.sp       | trims the sample by the comparator at the corner, then supply_gain_db, code and the residual |
+| psr        | benches/psr.sp       | supply_gain_db, code and the residual at the trimmed code       |
 | drift      | benches/psr.sp       | the same trim, then held_offset_mv and held_supply_gain_db at the other end of -40 to 85 C |
-| step       | benches/step.sp      | overshoot_pct (worst of OUTP-OUTN and INP-INN), cm_peak_mv      |
+| step       | benches/step.sp      | overshoot_pct (worst of OUTP-OUTN and INP-INN), cm_peak_mv, at the trimmed code |
 | startup    | benches/startup.sp   | settle_ns of every bias branch, IDAC and the DAC MSB cell, whole core at mid-code |
-| headroom   | benches/headroom.sp  | margin_mv (smallest saturation margin, and the device), common modes, offsets at mid-code |
+| headroom   | benches/headroom.sp  | margin_mv (smallest saturation margin, and the device), common modes and offsets at the trimmed code |
 | comparator | benches/comparator.sp| offset_mv and decisions at plus and minus 2 mV, at the core's own output common mode |
 | link       | benches/link.sp      | eye_height_mv, offset_mv, offset_precal_mv, cal_cycles, power_mw |
 | plain      | benches/plain.sp     | zt_db, bw_mhz, irn_na, supply_gain_db of the stage without cross-coupling |
