@@ -220,7 +220,7 @@ unless a command is named.
        grows with the code was found in the DAC cells and removed there
        (F1).
      - supply_rejection row at every corner over 20 samples: worst
-       -35.2 dB (fast_cold).
+       -31.8 dB (slow_cold).
    * - C2
      - The startup bench loaded the bias with stand-ins and settled in
        268 ns at slow_cold, against 436 ns with the real core.
@@ -361,7 +361,7 @@ unless a command is named.
      - serious
      - Regular postamp pair, wider, with a wider tail.
      - held_offset row at slow_hot and slow_cold over 10 samples: worst
-       7.9 mV (slow_cold).
+       11.6 mV (slow_cold).
    * - F3
      - A single-row CG layout gave -47.6 dB against -59.8 dB on the
        schematic, from unequal neighbours of the P and N nets.

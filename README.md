@@ -45,9 +45,9 @@ postamp. No figure here comes from the model.
 | Row                                  | Limit          | Worst       | Where                 | Status  |
 |--------------------------------------|----------------|-------------|-----------------------|---------|
 | Transimpedance at 100 MHz            | 64 dBOhm min   | 70.3 dBOhm  | fast_cold             | met     |
-| Bandwidth (-3 dB)                    | 600 MHz min    | 737 MHz     | slow_hot              | met     |
+| Bandwidth (-3 dB)                    | 600 MHz min    | 736 MHz     | slow_hot              | met     |
 | Input-referred noise, 1 MHz to 1 GHz | 450 nA max     | 288 nA      | slow_hot              | met     |
-| Supply to differential output, at each sample's calibrated code | -25 dB max | -35.2 dB | fast_cold, sample 20 | met |
+| Supply to differential output, at each sample's calibrated code | -25 dB max | -31.8 dB | slow_cold, sample 1 | met |
 | Step overshoot (OUTP-OUTN, INP-INN)  | 10 % max       | 4.2 %       | slow_hot              | met     |
 | Bias start-up on the whole core, 10 ns and 10 us ramps | 300 ns max | 202 ns | slow_cold, 10 ns ramp | met |
 | Eye height at tt (function_typical)  | 20 mV min      | 74.2 mV     | tt                    | met     |
@@ -65,8 +65,8 @@ code trimmed at the corner's temperature and kept at the other end of
 
 | Row                                    | Limit       | Worst     | Where                 |
 |----------------------------------------|-------------|-----------|-----------------------|
-| Offset at a held code                  | 15 mV max   | 7.9 mV    | slow_cold, sample 10  |
-| Supply gain at a held code             | -25 dB max  | -34.8 dB  | slow_cold, sample 10  |
+| Offset at a held code                  | 15 mV max   | 11.6 mV   | slow_cold, sample 1   |
+| Supply gain at a held code             | -25 dB max  | -32.1 dB  | slow_cold, sample 1   |
 | Comparator offset sigma at the core's own output common mode | 3 mV max | 2.0 mV | slow_hot, 10 samples |
 | Comparator decisions at plus and minus 2 mV beyond its offset | all right | all right | every sample |
 | Saturation margin, signal path, bias outputs, DAC sources | 100 mV min | 125 mV | tt, sample 3 |
@@ -75,7 +75,7 @@ code trimmed at the corner's temperature and kept at the other end of
 crossings of process, supply, temperature and passives (slow_cold is a
 corner of the main run). It ends SIGNOFF PASS: saturation margin 57 mV
 against 50 mV (ss, 1.62 V, 85 C, low passives, sample 9), transimpedance
-69.95 dBOhm, bandwidth 703 MHz (ff, 1.62 V, 85 C, high passives), noise
+69.95 dBOhm, bandwidth 702 MHz (ff, 1.62 V, 85 C, high passives), noise
 344 nA, overshoot 4.2 %, start-up 202 ns, and every comparator decision
 right. The full table of the crossings is in `doc/crossings.rst`.
 
@@ -96,10 +96,10 @@ mismatch) and its noise at mid-code, the plain stage's at mid-code.
 
 | Corner    | Zt, plain (dBOhm) | Zt, CCC     | BW, plain (MHz) | BW, CCC (MHz) | Noise, plain (nA) | Noise, CCC (nA) | Supply, plain (dB) | Supply, CCC (dB) |
 |-----------|-------------------|-------------|-----------------|---------------|-------------------|-----------------|--------------------|------------------|
-| tt        | 71.80             | 71.78 (71.77) | 1008          | 992 (848)     | 303               | 293 (287)       | -51.5              | -59.9 (-59.9)    |
-| slow_hot  | 73.13             | 73.11 (73.02) | 878           | 861 (737)     | 310               | 294 (288)       | -48.4              | -56.1 (-56.2)    |
-| slow_cold | 73.01             | 72.99 (72.87) | 947           | 920 (786)     | 254               | 244 (239)       | -47.3              | -54.9 (-54.9)    |
-| fast_cold | 70.23             | 70.21 (70.27) | 1169          | 1154 (988)    | 294               | 288 (284)       | -53.3              | -62.2 (-62.4)    |
+| tt        | 71.80             | 71.78 (71.77) | 1008          | 991 (847)     | 303               | 293 (287)       | -51.5              | -59.9 (-59.9)    |
+| slow_hot  | 73.13             | 73.11 (73.02) | 878           | 860 (736)     | 310               | 294 (288)       | -48.4              | -56.1 (-56.2)    |
+| slow_cold | 73.01             | 72.99 (72.87) | 947           | 919 (785)     | 254               | 244 (239)       | -47.3              | -54.9 (-54.9)    |
+| fast_cold | 70.23             | 70.21 (70.27) | 1169          | 1153 (986)    | 294               | 288 (284)       | -53.3              | -62.2 (-62.4)    |
 
 At equal currents the cross-coupling buys 2 to 5 % less input-referred
 noise and a lower input impedance, and costs 1.5 to 3 % of bandwidth,
@@ -137,10 +137,9 @@ GNU make, Python 3 with NumPy, pytest and gdstk, and the SKY130 PDK under
 `$PDK_ROOT`. Only a last line of SIGNOFF PASS from `signoff run` is signed
 off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
-The whole `signoff run signoff/jeltia.toml` took 7 min 40 s on 8 cores
-(55.4 core-minutes of user time). The crossings took 36 s (3.7
-core-minutes), and each drawn block under 7 s. The whole of `.ci/run` on a
-clean clone took 9 min 10 s (63.7 core-minutes).
+The whole of `.ci/run` on a clean clone took 11 min 41 s on 8 cores (83.0
+core-minutes of user time). Of that, the rows of `signoff/jeltia.toml` took
+563 s, the crossings 64 s, and each drawn block under 7 s.
 
 ## 3. Blocks
 
