@@ -7,14 +7,15 @@ jeltia postamp stage gain
 .include $ROOT/spice/tia_input.spice
 .include $ROOT/spice/buffer.spice
 .include $ROOT/spice/dac.spice
+.include $ROOT/spice/comparator.spice
 .include $ROOT/benches/fixture.inc
-.include $ROOT/benches/midcode.inc
 
 * ----------------------------------------------------------------------------
 * Chain
 * ----------------------------------------------------------------------------
 * The schematic input stage drives the postamp with its own common mode and
-* output impedance. Every bias output feeds its own block.
+* output impedance. Every bias output feeds its own block, the comparator
+* loads the buffer, and the DAC sits at the code that the trim picks.
 
 vdd   VDD 0   {vdd}
 iph   VDD INP dc 0 ac 1
@@ -23,10 +24,13 @@ xtia  VDD 0 INP INN OUTP1 OUTN1 VBN_TIA VBCG tia_input
 xdut  VDD 0 OUTP1 OUTN1 PAP PAN VBN_PA postamp
 xbuf  VDD 0 PAP PAN OUTP OUTN VBN_BUF buffer
 xdac  VDD 0 D0 D1 D2 D3 D4 D5 DONE INP INN IDAC dac
+xcmp  VDD 0 OUTP OUTN STB DECISION comparator
 
-.save v(OUTP1) v(OUTN1) v(PAP) v(PAN)
+.include $ROOT/benches/trim.inc
+
 
 .control
+save v(OUTP1) v(OUTN1) v(PAP) v(PAN)
 ac dec 40 1e6 1e11
 let gain = db(mag(v(PAP) - v(PAN)) / mag(v(OUTP1) - v(OUTN1)))
 meas ac gain_db find gain at=100e6

@@ -7,13 +7,14 @@ jeltia tia_input stage transimpedance
 .include $ROOT/spice/postamp.spice
 .include $ROOT/spice/buffer.spice
 .include $ROOT/spice/dac.spice
+.include $ROOT/spice/comparator.spice
 .include $ROOT/benches/fixture.inc
-.include $ROOT/benches/midcode.inc
 
 * ----------------------------------------------------------------------------
 * Chain
 * ----------------------------------------------------------------------------
-* Every bias output feeds its own block, and IDAC feeds the DAC at mid-code.
+* Every bias output feeds its own block, the comparator loads the buffer,
+* and the DAC sits at the code that the sample's own trim picks.
 
 vdd   VDD 0   {vdd}
 iph   VDD INP dc 0 ac 1
@@ -22,10 +23,13 @@ xdut  VDD 0 INP INN OUTP1 OUTN1 VBN_TIA VBCG tia_input
 xpa   VDD 0 OUTP1 OUTN1 PAP PAN VBN_PA postamp
 xbuf  VDD 0 PAP PAN OUTP OUTN VBN_BUF buffer
 xdac  VDD 0 D0 D1 D2 D3 D4 D5 DONE INP INN IDAC dac
+xcmp  VDD 0 OUTP OUTN STB DECISION comparator
 
-.save v(OUTP1) v(OUTN1)
+.include $ROOT/benches/trim.inc
+
 
 .control
+save v(OUTP1) v(OUTN1)
 ac dec 40 1e6 1e10
 let zt = mag(v(OUTP1) - v(OUTN1))
 wrdata ac.txt zt

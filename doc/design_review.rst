@@ -262,7 +262,10 @@ unless a command is named.
        dominated by those resistors.
      - serious
      - The plain stage has no Cc and no RG and takes its gates from the
-       VBCG line itself, with every other device the same.
+       VBCG line itself, with every other device the same. It also carries
+       the comparator and the route estimates of the core (a first version
+       without them read 7 % more bandwidth than it has), and it is trimmed
+       by its own comparator like the core.
      - plain bench at every corner; ``tests/test_plain.py`` checks that
        it follows tia_input.
    * - C7

@@ -4,18 +4,10 @@
 * ============================================================================
 
 * ----------------------------------------------------------------------------
-* Analog core
+* Routes between blocks
 * ----------------------------------------------------------------------------
-.subckt jeltia_core VDD VSS INP INN OUTP OUTN D0 D1 D2 D3 D4 D5 DONE STROBE DECISION
-
-xbias VDD VSS VBN_TIA VBCG VBN_PA VBN_BUF IDAC bias
-xtia  VDD VSS INP INN OUTP1 OUTN1 VBN_TIA VBCG tia_input
-xpa   VDD VSS OUTP1 OUTN1 PAP PAN VBN_PA postamp
-xbuf  VDD VSS PAP PAN OUTP OUTN VBN_BUF buffer
-xdac  VDD VSS D0 D1 D2 D3 D4 D5 DONE INP INN IDAC dac
-xcmp  VDD VSS OUTP OUTN STROBE DECISION comparator
-
-* estimated wire loads of blocks not yet drawn
+* Estimated wire loads of the routes that no drawn block holds
+.subckt routes VSS INP INN OUTP1 OUTN1 PAP PAN OUTP OUTN IDAC VBN_TIA VBCG VBN_PA VBN_BUF
 cw_inp    INP   VSS 15f
 cw_inn    INN   VSS 15f
 cw_outp1  OUTP1 VSS 10f
@@ -29,6 +21,21 @@ cw_vbntia VBN_TIA VSS 20f
 cw_vbcg   VBCG  VSS 20f
 cw_vbnpa  VBN_PA VSS 20f
 cw_vbnbuf VBN_BUF VSS 20f
+.ends routes
+
+* ----------------------------------------------------------------------------
+* Analog core
+* ----------------------------------------------------------------------------
+.subckt jeltia_core VDD VSS INP INN OUTP OUTN D0 D1 D2 D3 D4 D5 DONE STROBE DECISION
+
+xbias VDD VSS VBN_TIA VBCG VBN_PA VBN_BUF IDAC bias
+xtia  VDD VSS INP INN OUTP1 OUTN1 VBN_TIA VBCG tia_input
+xpa   VDD VSS OUTP1 OUTN1 PAP PAN VBN_PA postamp
+xbuf  VDD VSS PAP PAN OUTP OUTN VBN_BUF buffer
+xdac  VDD VSS D0 D1 D2 D3 D4 D5 DONE INP INN IDAC dac
+xcmp  VDD VSS OUTP OUTN STROBE DECISION comparator
+
+xroutes VSS INP INN OUTP1 OUTN1 PAP PAN OUTP OUTN IDAC VBN_TIA VBCG VBN_PA VBN_BUF routes
 
 .ends jeltia_core
 

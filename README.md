@@ -87,24 +87,24 @@ bandwidth 4514 MHz against 3500). Both end SIGNOFF PASS with drc, lvs and
 pex.
 
 The plain stage, the input stage with both Cc and both RG removed and its
-gates on the VBCG line itself, with the same devices and currents, is
-compared below without mismatch, schematic against schematic (`signoff
-sim signoff/jeltia.toml plain|ac|noise|psr --corner C --samples 0
---schematic`), with the extracted figures in brackets. The cross-coupled
-figures are at the code that its own trim picks (code 31 without
-mismatch) and its noise at mid-code, the plain stage's at mid-code.
+gates on the VBCG line itself, with the same devices, currents, comparator
+load and route estimates, is compared below without mismatch, schematic
+against schematic (`signoff sim signoff/jeltia.toml plain|ac|noise|psr
+--corner C --samples 0 --schematic`), with the extracted figures of the
+cross-coupled stage in brackets. Both stages are trimmed by their own
+comparator first, except the cross-coupled noise, which is taken at
+mid-code as the noise row asks (code 31 against 32, no mismatch).
 
-| Corner    | Zt, plain (dBOhm) | Zt, CCC     | BW, plain (MHz) | BW, CCC (MHz) | Noise, plain (nA) | Noise, CCC (nA) | Supply, plain (dB) | Supply, CCC (dB) |
-|-----------|-------------------|-------------|-----------------|---------------|-------------------|-----------------|--------------------|------------------|
-| tt        | 71.80             | 71.78 (71.77) | 1008          | 991 (847)     | 303               | 293 (287)       | -51.5              | -59.9 (-59.9)    |
-| slow_hot  | 73.13             | 73.11 (73.02) | 878           | 860 (736)     | 310               | 294 (288)       | -48.4              | -56.1 (-56.2)    |
-| slow_cold | 73.01             | 72.99 (72.87) | 947           | 919 (785)     | 254               | 244 (239)       | -47.3              | -54.9 (-54.9)    |
-| fast_cold | 70.23             | 70.21 (70.27) | 1169          | 1153 (986)    | 294               | 288 (284)       | -53.3              | -62.2 (-62.4)    |
+| Corner    | Zt, plain (dBOhm) | Zt, CCC       | BW, plain (MHz) | BW, CCC (MHz) | Noise, plain (nA) | Noise, CCC (nA) | Supply, plain (dB) | Supply, CCC (dB) |
+|-----------|-------------------|---------------|-----------------|---------------|-------------------|-----------------|--------------------|------------------|
+| tt        | 71.79             | 71.78 (71.77) | 913             | 991 (847)     | 300               | 293 (287)       | -59.9              | -59.9 (-59.9)    |
+| slow_hot  | 73.12             | 73.11 (73.02) | 796             | 860 (736)     | 305               | 294 (288)       | -56.1              | -56.1 (-56.2)    |
+| slow_cold | 73.00             | 72.99 (72.87) | 858             | 919 (785)     | 250               | 244 (239)       | -54.9              | -54.9 (-54.9)    |
+| fast_cold | 70.23             | 70.21 (70.27) | 1061            | 1153 (986)    | 291               | 288 (284)       | -62.4              | -62.2 (-62.4)    |
 
-At equal currents the cross-coupling buys 2 to 5 % less input-referred
-noise and a lower input impedance, and costs 1.5 to 3 % of bandwidth,
-because in this sizing the pole at OUTP1 (RD against the postamp input),
-not the input pole, sets the bandwidth. It does not buy transimpedance.
+At equal currents the cross-coupling buys 7 to 9 % of bandwidth and 1 to
+3.5 % less input-referred noise at every corner, and a lower input
+impedance. It does not buy transimpedance or supply rejection.
 
 The supply rejection rests on the dummy matching the photodiode. With the
 dummy at 220 fF instead of 200 fF (`make psr-dummy`, slow_hot, 20 samples,
@@ -185,11 +185,13 @@ common-centroid. tia_input is 51.9 x 58.8 um and postamp 32.3 x 21.9 um.
 Every bench drives the photodiode model (a current source and 200 fF from
 the cathode node to INP) with 100 fF of pad, and a matching 200 fF and
 100 fF on INN, with the cathode node on VDD (`benches/fixture.inc`).
-Every bench but noise, plain, dac_step and comparator first trims its
+The ac, step, psr, drift, headroom and plain benches first trim their
 sample as the SAR does (`benches/trim.inc`): most significant bit first, a
 bit kept while the comparator circuit, strobed once in a 20 ns transient at
-that corner, reports OUTP above OUTN. It then raises DONE, stops the
-strobe and measures the part at that code. The noise bench holds mid-code.
+that corner, reports OUTP above OUTN. They then raise DONE, stop the
+strobe and measure the part at that code, as do the drawn blocks' own
+benches. The noise bench holds mid-code, the startup bench the power-up
+state, and the link bench runs the logic itself.
 The blocks, simulator settings and benches are listed once in
 `benches/benches.toml`, which every configuration includes. The figures
 are computed by `jeltia/post.py` from the tables that the decks write, with
