@@ -81,9 +81,9 @@ right. The full table of the crossings is in `doc/crossings.rst`.
 
 The drawn blocks pass their own sign-off, each with one row on the block
 alone with its real loads, extracted: `signoff/tia_input.toml` (stage
-transimpedance 60.8 dBOhm at fast_cold against 60, bandwidth 884 MHz at
+transimpedance 60.8 dBOhm at fast_cold against 60, bandwidth 882 MHz at
 slow_hot against 800) and `signoff/postamp.toml` (gain 10.6 dB against 9,
-bandwidth 4514 MHz against 3500). Both end SIGNOFF PASS with drc, lvs and
+bandwidth 4326 MHz against 3500). Both end SIGNOFF PASS with drc, lvs and
 pex.
 
 The plain stage, the input stage with both Cc and both RG removed and its
@@ -137,9 +137,9 @@ GNU make, Python 3 with NumPy, pytest and gdstk, and the SKY130 PDK under
 `$PDK_ROOT`. Only a last line of SIGNOFF PASS from `signoff run` is signed
 off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
-The whole of `.ci/run` on a clean clone took 11 min 41 s on 8 cores (83.0
+The whole of `.ci/run` on a clean clone took 9 min 40 s on 8 cores (68.6
 core-minutes of user time). Of that, the rows of `signoff/jeltia.toml` took
-563 s, the crossings 64 s, and each drawn block under 7 s.
+459 s, the crossings 50 s, and each drawn block under 15 s.
 
 ## 3. Blocks
 
