@@ -79,7 +79,9 @@ alter @vdd[acmag] = 1
 ac dec 40 1e6 2e8
 let supply_re = real(v(OUTP) - v(OUTN))
 let supply_im = imag(v(OUTP) - v(OUTN))
-wrdata supply_ac.txt supply_re supply_im
+let input_cm_re = real(0.5 * (v(INP) + v(INN)))
+let input_cm_im = imag(0.5 * (v(INP) + v(INN)))
+wrdata supply_ac.txt supply_re supply_im input_cm_re input_cm_im
 alter @vdd[acmag] = 0
 
 * ----------------------------------------------------------------------------

@@ -52,6 +52,8 @@ ARRAYS = {
     "supply_frequency_hz":   None,
     "supply_admittance_re":  None,
     "supply_admittance_im":  None,
+    "supply_input_cm_re":    None,
+    "supply_input_cm_im":    None,
 }
 # Arrays of no set length hold one value for each supply frequency.
 
@@ -217,18 +219,24 @@ def comparator_noise_v(freq, density, integration_s):
 # ----------------------------------------------------------------------------
 # VDD reaches the inputs as a differential current Y vdd, where Y is the
 # chain's own coupling at its calibrated code (mostly the DAC cells). A dummy
-# larger than the photodiode by dC adds j omega dC on INN, which subtracts
-# from the differential current.
+# larger than the photodiode by dC adds j omega dC (vdd - vcm) on INN, where
+# vcm is the input common mode that VDD itself moves, because the
+# cross-coupled pair holds its inputs firmly only in differential mode.
 
-def supply_gain(p, freq, dummy_excess_f=0.0):
-    freq = np.asarray(freq, dtype=float)
+def supply_table(p, freq, name):
     table = p["supply_frequency_hz"]
     if np.any(freq < table[0] * (1 - 1e-9)) or np.any(freq > table[-1] * (1 + 1e-9)):
         raise ModelError("supply_gain: frequency outside the simulated coupling")
     axis = np.log(np.clip(freq, table[0], table[-1]))
-    own = (np.interp(axis, np.log(table), p["supply_admittance_re"])
-           + 1j * np.interp(axis, np.log(table), p["supply_admittance_im"]))
-    admittance = own - 1j * 2 * math.pi * freq * dummy_excess_f
+    return (np.interp(axis, np.log(table), p[name + "_re"])
+            + 1j * np.interp(axis, np.log(table), p[name + "_im"]))
+
+
+def supply_gain(p, freq, dummy_excess_f=0.0):
+    freq = np.asarray(freq, dtype=float)
+    own = supply_table(p, freq, "supply_admittance")
+    across = 1 - supply_table(p, freq, "supply_input_cm")
+    admittance = own - 1j * 2 * math.pi * freq * dummy_excess_f * across
     return np.abs(admittance * transimpedance(p, freq))
 
 

@@ -105,7 +105,7 @@ def simulate(folder, header, netlist):
 
     frequency, (node, first, post, out, gates) = complex_columns(
         os.path.join(folder, "chain_ac.txt"), 5)
-    supply_frequency, (supply,) = complex_columns(os.path.join(folder, "supply_ac.txt"), 1)
+    supply_frequency, (supply, input_cm) = complex_columns(os.path.join(folder, "supply_ac.txt"), 2)
     levels_search, levels_done = dac_levels(chain["log"])
     noise_frequency, (onoise,) = measure.read_table(os.path.join(folder, "midcode_noise.txt"), 1)
     midcode_frequency, (midcode_zt,) = measure.read_table(os.path.join(folder, "midcode_ac.txt"), 1)
@@ -120,6 +120,7 @@ def simulate(folder, header, netlist):
         "gates_ohm": gates,
         "supply_frequency_hz": supply_frequency,
         "supply_gain": supply,
+        "supply_input_cm": input_cm,
         "dac_search_v": levels_search,
         "dac_done_v": levels_done,
         "trimmed_code": need(chain, "trimmed_code", "model_chain"),
@@ -189,6 +190,8 @@ def parameters(raw):
         "supply_frequency_hz":  supply_freq,
         "supply_admittance_re": coupling.real,
         "supply_admittance_im": coupling.imag,
+        "supply_input_cm_re":   raw["supply_input_cm"].real,
+        "supply_input_cm_im":   raw["supply_input_cm"].imag,
         "comparator_offset_v":  raw["comparator_offset_v"],
         "comparator_noise_v":   model.comparator_noise_v(raw["comparator_frequency_hz"],
                                                          raw["comparator_density_v_rthz"],

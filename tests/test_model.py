@@ -38,6 +38,8 @@ def parameters(**changes):
         "supply_frequency_hz":  np.array([1e6, 2e8]),
         "supply_admittance_re": np.zeros(2),
         "supply_admittance_im": np.zeros(2),
+        "supply_input_cm_re":   np.zeros(2),
+        "supply_input_cm_im":   np.zeros(2),
     }
     table.update(changes)
     return model.check_parameters(table)
@@ -193,6 +195,14 @@ def test_dummy_excess_gives_its_own_supply_gain():
     expected = 20 * math.log10(2 * math.pi * 2e8 * excess * 4000)
     assert model.largest_supply_gain_db(p, excess) == pytest.approx(expected, abs=0.01)
     assert model.largest_supply_gain_db(p, -excess) == pytest.approx(expected, abs=0.01)
+
+
+def test_input_common_mode_shrinks_the_dummy_current():
+    p = parameters(input_capacitance_f=1e-2 / (2 * math.pi * FAR_HZ),
+                   supply_input_cm_re=np.full(2, 0.5))
+    excess = 10e-15
+    expected = 20 * math.log10(2 * math.pi * 2e8 * excess * 4000 * 0.5)
+    assert model.largest_supply_gain_db(p, excess) == pytest.approx(expected, abs=0.01)
 
 
 # ----------------------------------------------------------------------------
