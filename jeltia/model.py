@@ -337,6 +337,22 @@ def eye_samples(response, bits, oversample, max_delay_bits=3):
     return delays / oversample, response[index]
 
 
+def eye_centre(samples, bits):
+    """Index of the delay in the middle of the eye: midway across the run of
+    delays around the best one whose opening is at least half of it."""
+    opening = samples[:, bits == 1].min(axis=1) - samples[:, bits == 0].max(axis=1)
+    best = int(np.argmax(opening))
+    if opening[best] <= 0:
+        raise ModelError("eye_centre: the eye is closed")
+    floor = 0.5 * opening[best]
+    low, high = best, best
+    while low > 0 and opening[low - 1] >= floor:
+        low -= 1
+    while high < opening.size - 1 and opening[high + 1] >= floor:
+        high += 1
+    return (low + high) // 2
+
+
 def bit_error_rates(samples, bits, sigma, threshold=None):
     """Mean bit-error rate over the pattern at every delay. The threshold is
     the middle of the inner eye at the best delay unless one is given."""

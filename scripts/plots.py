@@ -100,9 +100,8 @@ def eye(run):
     parameters = parameter_sets(run, "tt")[0]
     bits, response = model.prbs7_response(parameters)
     oversample = 64
-    delays, traces = model.eye_samples(response, bits, oversample, max_delay_bits=2)
-    opening = traces[:, bits == 1].min(axis=1) - traces[:, bits == 0].max(axis=1)
-    centre = int(np.argmax(opening))
+    _, traces = model.eye_samples(response, bits, oversample)
+    centre = model.eye_centre(traces, bits)
     start = (centre - oversample) % response.size
     _, axes = plt.subplots(figsize=SIZE)
     span = np.arange(2 * oversample + 1)
@@ -111,7 +110,7 @@ def eye(run):
         axes.plot(span / oversample - 1, 1e3 * 20e-6 * response[window], color="tab:blue",
                   linewidth=0.5, alpha=0.5)
     axes.plot([], [], color="tab:blue", label="model, tt, 20 uA pp")
-    finish(axes, "curve_eye.png", "Time from the best sampling point (UI)", "OUTP - OUTN (mV)")
+    finish(axes, "curve_eye.png", "Time from the middle of the eye (UI)", "OUTP - OUTN (mV)")
 
 
 def bathtub(run):
@@ -121,13 +120,15 @@ def bathtub(run):
         sigma = model.whole_band_noise_v(parameters)
         bits, response = model.prbs7_response(parameters)
         delays, traces = model.eye_samples(response, bits, 64)
+        centre = model.eye_centre(traces, bits)
+        shown = slice(max(centre - 32, 0), centre + 33)
         for current, style in ((10e-6, "--"), (20e-6, "-")):
             rates, _ = model.bit_error_rates(traces * current, bits, sigma)
-            axes.semilogy(delays, np.maximum(rates, 1e-30), style, color=COLOURS[corner],
-                          label=f"{corner}, {current * 1e6:.0f} uA pp")
+            axes.semilogy(delays[shown] - delays[centre], np.maximum(rates[shown], 1e-30), style,
+                          color=COLOURS[corner], label=f"{corner}, {current * 1e6:.0f} uA pp")
     axes.axhline(model.TARGET_BER, color="grey", linewidth=0.8)
     axes.set_ylim(1e-30, 1)
-    finish(axes, "curve_bathtub.png", "Sampling delay (UI)", "Bit-error rate (model)")
+    finish(axes, "curve_bathtub.png", "Delay from the middle of the eye (UI)", "Bit-error rate (model)")
 
 
 def residuals(run):

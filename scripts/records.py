@@ -165,7 +165,7 @@ def model_sets(run):
 
 def record_model(args):
     banner("Model records", "model")
-    sets = model_sets(args.run)
+    corner_sets = model_sets(args.run)
     print("Every parameter set comes from the model bench of the run named in the")
     print("datasheet (block decks through the corner's header and netlist, tia_input and")
     print("postamp extracted). All figures in this file come from the model.")
@@ -179,7 +179,7 @@ def record_model(args):
     print("against the specification's 15 mV.")
     print()
     rows = []
-    for corner, sets in sets.items():
+    for corner, sets in corner_sets.items():
         worst, p99, p50 = [], [], []
         for parameters in sets:
             residuals = np.abs(np.concatenate([model.calibration_residuals(parameters, 10000, seed)
@@ -201,7 +201,7 @@ def record_model(args):
     print("stays below 1e-12 with the threshold fixed at the middle of the eye.")
     print()
     rows = []
-    for corner, sets in sets.items():
+    for corner, sets in corner_sets.items():
         parameters = sets[0]
         sigma = model.whole_band_noise_v(parameters)
         bits, response = model.prbs7_response(parameters)

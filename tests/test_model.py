@@ -276,3 +276,12 @@ def test_missing_dac_level_fails():
 def test_garbled_dac_level_fails():
     with pytest.raises(model_bench.BenchError):
         model_bench.dac_levels(level_lines() + "\ndac_level 0 five 0.1")
+
+
+def test_eye_centre_lies_midway_across_the_open_delays():
+    bits = np.array([0, 1, 0, 1])
+    opening = np.concatenate([np.full(30, -1.0), np.full(31, 1.0), np.linspace(1.0, 0.6, 20), np.full(10, -1.0)])
+    samples = np.stack([np.where(bits == 1, level / 2, -level / 2) for level in opening])
+    assert model.eye_centre(samples, bits) == (30 + 80) // 2
+    with pytest.raises(model.ModelError):
+        model.eye_centre(-np.abs(samples), bits)

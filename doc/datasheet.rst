@@ -1,0 +1,283 @@
+==================================================
+jeltia self-calibrating transimpedance front end
+==================================================
+
+1. Description
+==============
+
+jeltia is the differential transimpedance front end of a 1.25 Gb/s SFP
+optical receiver in SKY130. It runs from the 1.8 V rail that it shares
+with the framer logic (1.62 to 1.98 V, -40 to 85 C). The photodiode
+(200 fF) drives INP, and a dummy capacitance of the same kind, on the same
+cathode node, drives INN, so supply noise coupled through the two
+capacitances arrives in common mode.
+
+The input stage is a common-gate pair with capacitor cross-coupling: each
+gate is driven from the opposite source through a MIM capacitor, which
+raises the input conductance to gm (1 + A), with A = Cc/(Cc + Cgs) near
+0.8. A resistor-loaded postamp and a source-follower buffer drive
+100 fF on each output. After power-up, with no light, a successive
+approximation search in SystemVerilog reads a StrongARM comparator on the
+outputs and sets a 6-bit PMOS current DAC on the inputs that nulls the
+offset, and then freezes the code and raises DONE.
+
+The block diagram below shows the signal path and the calibration loop.
+
+::
+
+   cathode (VDD)
+     |        |
+    PD 200f  dummy 200f
+     |        |
+    INP      INN --+--[tia_input]--OUTP1/OUTN1--[postamp]--PAP/PAN--[buffer]--+-- OUTP/OUTN
+     |        |    |   cross-coupled common gate   resistor loads   followers |
+     +--------+----+                                                          |
+              ^                                                               v
+          [dac: 6-bit PMOS, half unit by DONE] <-- D[5:0] --[cal_sar]<-- DECISION --[comparator]
+              ^ IDAC                               STROBE --------------------------^
+   [bias: constant-gm with start-up] -> every block     CLK 50 MHz, RST_N -> DONE
+
+The blocks are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Contents
+     - Source
+   * - bias
+     - Constant-gm reference with start-up, one mirror output per consumer
+     - ``spice/bias.spice``
+   * - tia_input
+     - Cross-coupled common-gate pair, two Cc, two RG, two RD, degenerated sinks, gate-bias replica
+     - ``spice/tia_input.spice``, drawn by ``layout/draw.py``
+   * - postamp
+     - NMOS pair with poly loads and tail sink
+     - ``spice/postamp.spice``, drawn by ``layout/draw.py``
+   * - buffer
+     - Two low-threshold NMOS source followers
+     - ``spice/buffer.spice``
+   * - dac
+     - 6 binary PMOS bits from unit half cells, half unit steered by DONE, filtered cell rail
+     - ``spice/dac.spice``
+   * - comparator
+     - PMOS-input StrongARM with NOR set-reset latch
+     - ``spice/comparator.spice``
+   * - cal_sar
+     - SAR state machine, 6-bit code register, strobe and done
+     - ``rtl/cal_sar.sv``
+
+2. Pins
+=======
+
+The pins of the top subcircuit ``jeltia`` (``spice/jeltia.spice``) are
+listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - VDD
+     - supply
+     - 1.62 to 1.98 V, shared with the framer logic
+   * - VSS
+     - ground
+     -
+   * - INP
+     - input
+     - Photodiode anode. The photodiode's cathode node is VDD.
+   * - INN
+     - input
+     - Dummy capacitance of the photodiode's kind, from the same cathode node
+   * - OUTP, OUTN
+     - output
+     - Differential output, 100 fF load on each
+   * - CLK
+     - input
+     - 50 MHz calibration clock
+   * - RST_N
+     - input
+     - Active-low reset of the calibration logic. Its release starts the calibration.
+   * - DONE
+     - output
+     - High once the code is frozen
+
+3. Electrical characteristics
+=============================
+
+The conditions are those of the specification: the photodiode model
+(current source and 200 fF to INP), 100 fF of pad on each input, a matching
+200 fF dummy on INN, 100 fF on each output, and the corners tt (1.8 V,
+27 C), slow_hot (ss, 1.62 V, 85 C, high passives), slow_cold (ss, 1.62 V,
+-40 C, high passives) and fast_cold (ff, 1.98 V, -40 C, low passives).
+
+.. include:: records/characteristics.rst
+
+4. Typical curves
+=================
+
+The curves are drawn by ``scripts/plots.py`` from the run named in
+section 3. Figure 1 gives the transimpedance at the four corners, at each
+corner's trimmed code (tia_input and postamp extracted).
+
+.. figure:: curve_transimpedance.png
+
+   Figure 1. Differential transimpedance against frequency
+
+Figure 2 gives the input-referred noise density at mid-code, the output
+noise density over the transimpedance.
+
+.. figure:: curve_noise_density.png
+
+   Figure 2. Input-referred noise density
+
+Figure 3 gives the supply gain against frequency at each sample's own
+calibrated code, for the worst of 20 samples at each corner.
+
+.. figure:: curve_supply_gain.png
+
+   Figure 3. VDD to differential output gain at the calibrated code
+
+Figures 4 to 6 come from the model with the parameters of the model bench
+(section 7). Figure 4 is the PRBS7 eye at tt for 20 uA peak to peak without
+noise. Figure 5 gives the bit-error rate against the sampling delay with the
+whole-band noise, for 10 and 20 uA peak to peak. Figure 6 gives the residual
+offsets of 10000 model calibrations for each parameter set.
+
+.. figure:: curve_eye.png
+
+   Figure 4. PRBS7 eye at 1.25 Gb/s (model)
+
+.. figure:: curve_bathtub.png
+
+   Figure 5. Bathtub curves (model)
+
+.. figure:: curve_residual.png
+
+   Figure 6. Calibration residual (model)
+
+Figures 7 and 8 are the drawn blocks, made by ``layout/plot.py``, and
+figure 9 is the calibration logic after the OpenROAD flow
+(``flow/plot.py``).
+
+.. figure:: tia_input_layout.png
+
+   Figure 7. tia_input
+
+.. figure:: postamp_layout.png
+
+   Figure 8. postamp
+
+.. figure:: cal_sar_layout.png
+
+   Figure 9. cal_sar on sky130_fd_sc_hd
+
+5. Application notes
+====================
+
+5.1 Photodiode and dummy matching
+---------------------------------
+
+The supply rejection rests on the dummy matching the photodiode, because
+VDD drives both through the cathode node and only the difference of the
+two currents reaches the output. The record below moves the dummy by steps
+at slow_hot and sets the transistor figure beside the model's.
+
+.. include:: records/dummy_steps.rst
+
+The dummy must therefore match the photodiode within about 14 fF (7 %) for
+the specification's -25 dB, and within about 8 fF for -30 dB, before
+mismatch inside the IP is counted. The supply row over 20 mismatch
+samples in section 3 holds the two at 200 fF.
+
+5.2 Offset of a held code across temperature
+--------------------------------------------
+
+The code is found once, at power-up, and is then held. The offset that it
+leaves moves with temperature, because the DAC current follows the bias
+while the offsets it cancels do not. The record below trims each sample at
+the corner's temperature and holds the code over the whole range.
+
+.. include:: records/drift_sweep.rst
+
+A code trimmed cold and held at 85 C leaves the most, within the
+specification's 15 mV. Asserting RST_N again recalibrates the part at its
+present temperature.
+
+5.3 Power-up sequence
+---------------------
+
+The bias starts on its own. Every bias branch current is within 1 % of its
+final value within 300 ns of the end of the supply ramp, for ramps of 10 ns
+and 10 us (startup row). The calibration logic then needs RST_N released
+with the supply settled and no light on the photodiode. It waits 24 clock
+cycles, which covers the settling of the input stage's gate line at
+slow_cold, and then tries one bit every three cycles, with one strobe of
+the comparator per bit. DONE rises on the 42nd rising clock edge after the
+release (840 ns at 50 MHz), and the code is frozen from then on. The
+sequence is shown in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Clock edges after RST_N release
+     - Action
+   * - 1 to 24
+     - Wait for the bias and the input stage's gate line
+   * - 25
+     - The trial code (mid-code, set by the reset) settles
+   * - 26 + 3 i
+     - STROBE rises for bit 5 - i (i = 0 to 5)
+   * - 27 + 3 i
+     - STROBE falls, DECISION is read, the bit is kept while OUTP is above OUTN, and the next bit is set
+   * - 42
+     - Bit 0 decided, DONE rises and the half unit moves to ION
+
+Data may be sent once DONE is high. A reset during the search returns the
+code to mid-code, STROBE and DONE low, and restarts the sequence on release.
+
+5.4 What the cross-coupling buys
+--------------------------------
+
+The plain stage of the plain bench has the same devices and currents with
+both Cc and both RG removed and its gates on the bias line itself, and is
+trimmed by its own comparator in the same way. Against it, the
+cross-coupling buys 7 to 9 % of bandwidth, 1 to 3.5 % less input-referred
+noise and a lower input impedance at every corner (schematic against
+schematic, README section 1). It does not buy transimpedance or supply
+rejection, which follow RD and the dummy matching.
+
+6. Calibration logic
+====================
+
+``rtl/cal_sar.sv`` is checked by a self-checking testbench around a
+behavioural front end (``rtl/tb/cal_sar_tb.sv``, ``rtl/tb/frontend_model.sv``),
+a reset test in Icarus that starts from unknown register contents
+(``rtl/tb/cal_sar_reset_tb.sv``), and the stock OpenROAD flow on
+sky130_fd_sc_hd with a 50 MHz clock, a 5 % derate and the flow's slow
+(ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) libraries
+(``flow/run.sh``). Their figures are the logic_bench, logic_reset,
+flow_routing, flow_setup and flow_hold rows of section 3.
+
+7. Model
+========
+
+``jeltia/model.py`` writes the front end as the equations of its blocks:
+the input node (gm (1 + A) against its capacitance), the output poles of
+tia_input, postamp and buffer, the input noise density a / f + b + c f^2,
+the supply coupling with the dummy's difference, the 64 DAC levels with the
+half unit on either side, and the comparator's offset and noise. The model
+bench (``jeltia/model_bench.py``) takes every parameter at its own corner
+and sample from block decks run through the corner's header and netlist
+(``benches/model_chain.sp``, ``benches/model_noise.sp``,
+``benches/model_comparator_noise.sp``), with tia_input and postamp
+extracted. The comparator's noise is an estimate from .noise, because
+devices are silent in a transient run: the input pair's noise density at
+the start of integration, averaged over the integration time that the
+transient shows.
+
+The records made with the model outside CI are given below.
+
+.. include:: records/model.rst
