@@ -278,6 +278,16 @@ devices are silent in a transient run: the input pair's noise density at
 the start of integration, averaged over the integration time that the
 transient shows.
 
+In the run named in section 3 the model's bandwidth lies 0.2 to 2.8 %
+above that of the whole transistor chain simulated in the same run (worst
+at slow_hot), against the 10 % that the specification allows. Its PRBS7
+eye at tt, 76.4 mV for 20 uA peak to peak, compares with 74.2 mV from the
+link bench on transistors with the logic in co-simulation. With the
+dummy moved by steps its supply gain lies within 0.3 dB of the psr bench
+(section 5.1). The comparator's noise estimate is 0.05 to 0.065 mV rms, so
+its offset (sigma 1.7 to 2.0 mV) and the half step of the DAC set the
+calibration residual.
+
 The records made with the model outside CI are given below.
 
 .. include:: records/model.rst

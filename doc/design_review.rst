@@ -54,7 +54,10 @@ netlists.
        step and the residual is centred on the threshold (row C4).
      - link offset row at every corner over 10 samples; the psr bench
        prints the signed residual of each sample, which takes both signs
-       at every corner.
+       at every corner; calibration_model row (worst 8.9 mV at slow_hot,
+       CI run of commit 3f34337); ``tests/test_model.py`` checks that a
+       linear DAC with an ideal comparator leaves exactly half a step,
+       above the threshold.
    * - 4
      - A PMOS-input StrongARM resets its outputs low. A NAND set-reset latch
        then reads 1 after every reset edge, the SAR keeps all six bits and
@@ -86,7 +89,9 @@ netlists.
        sample with its own comparator at the corner's temperature and then
        holds the code at the other end of -40 to 85 C.
      - project rows held_offset and held_supply_rejection at slow_hot and
-       slow_cold over 10 samples. The sweep over the whole range is listed.
+       slow_cold over 10 samples; ``make drift-sweep`` holds the code of
+       each corner's samples from -40 to 85 C (worst 11.6 mV, trimmed at
+       slow_cold and held at 85 C), recorded in the datasheet.
    * - 7
      - 1/(omega Cgd) is 26 kOhm at 1 GHz against RG = 40 kOhm, so RG is
        small against it only to about 200 MHz, and the Cgd feedback trims
@@ -94,16 +99,19 @@ netlists.
      - minor
      - None needed. Above that frequency Cc holds the gate. The ac bench
        includes every gate path.
-     - ac bench at every corner (1.4 GHz at tt); the model's bandwidth row
-       is listed.
+     - ac bench at every corner (1.4 GHz at tt in the first cut); the
+       model's bandwidth row, within 2.8 % of the transistor chain at every
+       corner (CI run of commit 3f34337).
    * - 8
      - Each planted fault reruns its row at every corner and sample, so a
        fault aimed at the link rows costs about 40 link runs.
      - minor
      - Circuit faults are aimed at the bandwidth and startup rows, whose
-       runs take about a second each.
-     - whole ``signoff run`` in CI; the timed link run at slow_cold in the
-       README.
+       runs take about a second each. The DAC fault is aimed at the
+       model's calibration row (40 model runs of about 30 s), and the logic
+       fault at the logic bench (one run).
+     - whole ``signoff run`` in CI: the four faults of the main
+       configuration took 794 s on 8 cores and the whole CI 27 min 31 s.
 
 2. Second review of the plan
 ============================
@@ -287,8 +295,12 @@ unless a command is named.
    * - C9
      - Noise above 1 GHz is outside the noise row, but the slicer sees it.
      - minor
-     - The sensitivity will be computed by the model on whole-band noise.
-     - listed with the model in ``signoff/pending``.
+     - The model computes the sensitivity on the output noise integrated
+       until its density has fallen 20 dB below its value at 100 MHz (6.2
+       to 7.9 GHz).
+     - sensitivity stretch row: 4.73 to 5.87 uA pp against 5, unmet at
+       three corners and listed in ``signoff/pending``; note on the
+       sensitivity stretch row.
 
 5. Review of the revised plan
 =============================
@@ -380,3 +392,13 @@ unless a command is named.
        transimpedance, bandwidth, noise, stability, start-up and comparator
        rows beside it (``doc/crossings.rst``).
      - saturation_margin row of ``signoff/crossings.toml``.
+   * - F5
+     - The model took the dummy's extra current as j omega dC vdd and
+       overstated the supply gain by 3 dB at every step of the dummy,
+       because VDD also moves the input common mode, which the
+       cross-coupled pair holds only in differential mode.
+     - minor
+     - The model bench records the input common mode over VDD and the
+       model takes the current as j omega dC (vdd - vcm).
+     - ``make dummy-steps``: model within 0.3 dB of the psr bench from
+       180 to 220 fF; ``tests/test_model.py``.

@@ -36,11 +36,15 @@ the code.
 The table below gives the worst figure over the corners (tt, slow_hot,
 slow_cold, fast_cold) and, where the row asks for it, over the fixed-seed
 mismatch samples. Every figure comes from `signoff run signoff/jeltia.toml`
-as CI runs it. tia_input and postamp are drawn, and every bench simulates
+in the CI run of commit 3f34337 on a clean clone (2026-12-24), which ended
+SIGNOFF PASS. tia_input and postamp are drawn, and every bench simulates
 their netlists extracted by Magic (capacitance). The bias, buffer, DAC and
 comparator are schematic netlists with estimated loads of the routes
 between blocks, as the specification draws only the input stage and the
-postamp. No figure here comes from the model.
+postamp. Only the three model rows come from the model, whose parameters
+are simulated in the same run on the same netlists. The datasheet,
+`doc/datasheet.rst`, gives minimum, typical and maximum of every row from
+the same run, with the curves and the application notes.
 
 | Row                                  | Limit          | Worst       | Where                 | Status  |
 |--------------------------------------|----------------|-------------|-----------------------|---------|
@@ -57,7 +61,14 @@ postamp. No figure here comes from the model.
 | Calibration time                     | 64 cycles max  | 42 cycles   | every sample          | met     |
 | Power at tt                          | 14 mW max      | 6.18 mW     | tt                    | met     |
 | Noise, stretch                       | 350 nA max     | 288 nA      | slow_hot              | met     |
-| Model rows, logic bench, reset, flow | see limits     | not built   |                       | pending |
+| Model bandwidth against the transistor chain | 10 % max | 2.8 %  | slow_hot              | met     |
+| Model calibration residual, 10000 offsets a sample | 15 mV max | 8.9 mV | slow_hot, sample 5 | met |
+| Model sensitivity at 1e-12, stretch  | 5 uA pp max    | 5.87 uA pp  | tt (4.73 at slow_cold) | missed, stretch |
+| Logic bench failures                 | 0              | 0 of 112126 checks | one run        | met     |
+| Reset test, unknown outputs          | 0              | 0 of 2784 edges | one run           | met     |
+| Route violations of cal_sar          | 0              | 0           | stock flow, sky130_fd_sc_hd | met |
+| Setup slack, slow and fast, 5 % derate | 0 ns min     | 6.74 ns     | slow (ss, 100 C)      | met     |
+| Hold slack, slow and fast, 5 % derate  | 0 ns min     | 0.21 ns     | fast (ff, -40 C)      | met     |
 
 The project adds rows of its own, in the same run. The first two hold a
 code trimmed at the corner's temperature and kept at the other end of
@@ -113,8 +124,11 @@ sample misses -25 dB, so a 10 % difference is already too much. The make
 target exits with an error for that reason. The datasheet will state the
 matching needed.
 
-Every item that is not met or not built yet stands in `signoff/pending`
-with its reason. The design review of the plan and the cases found since
+Every item that is not met stands in `signoff/pending` with its reason.
+Only the sensitivity stretch row is there: the whole-band noise that a
+slicer sees is about 410 nA, and the model shows that the band limit
+needed for 5 uA pp would take slow_hot below the binding 600 MHz (note
+`doc/notes/sensitivity_stretch.rst`). The design review of the plan and the cases found since
 are in `doc/design_review.rst`, and each design failure has a short note in
 `doc/notes/`.
 
@@ -133,13 +147,29 @@ runs `make test`, runs `signoff run` whole on each configuration in
 
 The project needs `signoff`, the sign-off command installed on this
 machine, besides ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Magic,
-GNU make, Python 3 with NumPy, pytest and gdstk, and the SKY130 PDK under
+GNU make, Python 3 with NumPy, pytest and gdstk, the OpenROAD flow scripts
+under `$FLOW_HOME` with their OpenROAD and Yosys, and the SKY130 PDK under
 `$PDK_ROOT`. Only a last line of SIGNOFF PASS from `signoff run` is signed
 off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
-The whole of `.ci/run` on a clean clone took 9 min 40 s on 8 cores (68.6
-core-minutes of user time). Of that, the rows of `signoff/jeltia.toml` took
-459 s, the crossings 50 s, and each drawn block under 15 s.
+The whole of `.ci/run` on a clean clone of commit 3f34337 took 27 min 31 s
+on 8 cores (131 core-minutes of user time). Of that, the rows of
+`signoff/jeltia.toml` took 743 s and its four planted faults 794 s.
+
+Records too long for CI are make targets, each writing its table into
+`doc/records/` only when every run of it gave its figures:
+
+| Command              | Record                                                         |
+|----------------------|----------------------------------------------------------------|
+| `make drift-sweep`   | code trimmed at each corner and held from -40 to 85 C, 10 samples a corner (`drift_sweep.rst`) |
+| `make dummy-steps`   | supply gain at slow_hot with the dummy 180 to 220 fF, transistors and model (`dummy_steps.rst`) |
+| `make model-records RUN=...` | calibration residual over 100 seeds a sample, PRBS7 eyes and sensitivity, from the model runs of a signoff run (`model.rst`) |
+| `make plots RUN=...` | the datasheet curves `doc/curve_*.png` (needs matplotlib, which CI does not install) |
+| `make flow`          | the OpenROAD flow of cal_sar and `doc/cal_sar_layout.png` (KLayout's Python) |
+
+`scripts/characteristics.py RUN LABEL` writes the datasheet's table of
+electrical characteristics (`doc/records/characteristics.rst`) from a
+signoff run.
 
 ## 3. Blocks
 
@@ -214,14 +244,23 @@ the measurements in `jeltia/measure.py` and their tests in `tests/`.
 | cal_logic  | benches/cal_logic.sp | SAR in co-simulation against a stand-in comparator              |
 | dac_step   | benches/dac_step.sp  | code step and range of the DAC on the whole core                |
 
-No row uses the last four benches, so `signoff run` skips them. They are
+| model      | jeltia/model_bench.py | bw_error_pct, cal_residual_mv, sensitivity_uapp and the model's parameters, from benches/model_chain.sp, model_noise.sp and model_comparator_noise.sp |
+| logic      | rtl/tb/run.sh logic  | failures of the self-checking bench of cal_sar around a behavioural front end |
+| reset      | rtl/tb/run.sh reset  | unknown_outputs after reset, from unknown register contents     |
+| flow       | flow/run.sh          | route_violations, setup_slack_ns, hold_slack_ns of the stock OpenROAD flow |
+| drift_sweep | benches/drift_sweep.sp | offset of the trimmed code held at -40, -20, 0, 27, 50 and 85 C |
+
+No row uses bias_dc, cal_logic, dac_step, ktc or drift_sweep, so `signoff
+run` skips them. They are
 run one corner at a time with `signoff sim signoff/jeltia.toml BENCH
 --corner CORNER`, and the kT/C deck also runs under pytest
 (`tests/test_ktc.py`), which checks it against kT/C within 2 %.
 
-Three faults are planted as patches in `tests/faults/` and run by
+Five faults are planted as patches in `tests/faults/` and run by
 signoff: the coupling capacitors returned to their own sources in the
-netlist and the drawing alike (aimed at the bandwidth row), the bias
-start-up pull-down left out (aimed at the startup row), and one Cc drawn
-with its plates exchanged (caught by lvs of tia_input). All three are
-caught.
+netlist and the drawing alike (aimed at the bandwidth row, 211 MHz at
+slow_hot), the bias start-up pull-down left out (startup row, 2100 ns),
+bit 4 of the DAC built with half its cells (the model's calibration_model
+row, 38 to 61 mV over every sample), the next trial bit of cal_sar never
+set (logic_bench row, 20797 failures), and one Cc drawn with its plates
+exchanged (caught by lvs of tia_input). All five are caught.
