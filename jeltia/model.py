@@ -171,16 +171,20 @@ def output_noise_density(p, freq):
     return np.sqrt(np.maximum(input_noise_density(p, freq), 0.0)) * np.abs(transimpedance(p, freq))
 
 
-def noise_band_edge_hz(p):
-    """First frequency above the reference where the output density has
-    fallen 20 dB below its value at the reference."""
-    freq = frequency_grid()
-    density = output_noise_density(p, freq)
+def band_edge_hz(freq, density):
+    """First frequency above the reference where a noise density (per root
+    hertz) has fallen 20 dB below its value at the reference."""
+    freq, density = measure._check_axis(freq, density, "band_edge_hz")
     plateau = measure.value_at(freq, density, REFERENCE_HZ)
     above = np.nonzero((freq > REFERENCE_HZ) & (density < plateau / 10))[0]
     if above.size == 0:
-        raise ModelError("noise_band_edge_hz: the density never falls 20 dB inside the grid")
+        raise ModelError("band_edge_hz: the density never falls 20 dB inside the sweep")
     return float(freq[above[0]])
+
+
+def noise_band_edge_hz(p):
+    freq = frequency_grid()
+    return band_edge_hz(freq, output_noise_density(p, freq))
 
 
 def whole_band_noise_v(p):

@@ -99,7 +99,7 @@ def simulate(folder, header, netlist):
         handle.write(SPICEINIT)
 
     chain = run_deck("benches/model_chain.sp", folder, header, netlist)
-    noise = run_deck("benches/model_noise.sp", folder, header, netlist)
+    run_deck("benches/model_noise.sp", folder, header, netlist)
     cm = need(chain, "out_cm_v", "model_chain")
     run_deck("benches/model_comparator_noise.sp", folder, header, netlist, {"cmp_cm": cm})
 
@@ -165,11 +165,7 @@ def parameters(raw):
     noise_freq = raw["noise_frequency_hz"]
     zt = np.interp(np.log(noise_freq), np.log(raw["midcode_frequency_hz"]), raw["midcode_zt_ohm"])
     output = raw["output_noise_v_rthz"]
-    plateau = measure.value_at(noise_freq, output, model.REFERENCE_HZ)
-    band = np.nonzero((noise_freq > model.REFERENCE_HZ) & (output < plateau / 10))[0]
-    if band.size == 0:
-        raise BenchError("model_noise: the output density never falls 20 dB inside the sweep")
-    inside = noise_freq <= noise_freq[band[0]]
+    inside = noise_freq <= model.band_edge_hz(noise_freq, output)
     noise = model.fit_input_noise(noise_freq[inside], (output[inside] / zt[inside]) ** 2)
 
     supply_freq = raw["supply_frequency_hz"]

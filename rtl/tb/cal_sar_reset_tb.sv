@@ -118,6 +118,14 @@ module cal_sar_reset_tb;
         rst_n[i] = 1'b1;
     endtask
 
+    task automatic reset_pulse(input int i, input realtime delay, input int held, input int after);
+        #(delay);
+        rst_n[i] = 1'b0;
+        wait_edges(held);
+        release_reset(i);
+        wait_edges(after);
+    endtask
+
     // ========================================================================
     // Instance 0: X inputs for some cycles, X decision around the samples
     // ========================================================================
@@ -130,17 +138,9 @@ module cal_sar_reset_tb;
         release_reset(0);
         wait_edges(SearchEdges + 200);
 
-        // Reset again under the third strobe
-        #3;
-        rst_n[0] = 1'b0;
-        wait_edges(4);
-        release_reset(0);
-        wait_edges(32);
-        #5;
-        rst_n[0] = 1'b0;
-        wait_edges(4);
-        release_reset(0);
-        wait_edges(SearchEdges + 100);
+        // Reset after done, then again under the third strobe
+        reset_pulse(0, 3, 4, 32);
+        reset_pulse(0, 5, 4, SearchEdges + 100);
     endtask
 
     // ========================================================================
@@ -157,17 +157,9 @@ module cal_sar_reset_tb;
         decision[1] = 1'bx;
         wait_edges(200);
 
-        // Reset during the wait
-        #3;
-        rst_n[1] = 1'b0;
-        wait_edges(3);
-        release_reset(1);
-        wait_edges(20);
-        #3;
-        rst_n[1] = 1'b0;
-        wait_edges(5);
-        release_reset(1);
-        wait_edges(SearchEdges + 100);
+        // Reset after done, then again during the wait
+        reset_pulse(1, 3, 3, 20);
+        reset_pulse(1, 3, 5, SearchEdges + 100);
     endtask
 
     // ========================================================================
