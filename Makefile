@@ -26,6 +26,7 @@ rtl: build/rtl/cal_sar.vvp
 
 prbs7:
 	PYTHONPATH=. $(PYTHON) scripts/prbs7_pwl.py > benches/prbs7.inc
+	PYTHONPATH=. $(PYTHON) scripts/prbs7_pwl.py --light > benches/prbs7_light.inc
 
 # ----------------------------------------------------------------------------
 # Runs
@@ -90,6 +91,7 @@ pytest:
 
 test: all pytest
 	PYTHONPATH=. $(PYTHON) scripts/prbs7_pwl.py | cmp - benches/prbs7.inc
+	PYTHONPATH=. $(PYTHON) scripts/prbs7_pwl.py --light | cmp - benches/prbs7_light.inc
 
 clean:
 	rm -rf build

@@ -12,7 +12,7 @@ jeltia comparator at the core's output common mode
 * ----------------------------------------------------------------------------
 
 vdd   VDD  0 {vdd}
-xcore VDD 0 INP INN OUTP OUTN D0 D1 D2 D3 D4 D5 DONE STB DECISION jeltia_core
+xcore VDD 0 INP INN OUTP OUTN D0 D1 D2 D3 D4 D5 DONE STB DECISION RSSI jeltia_core
 
 * ----------------------------------------------------------------------------
 * Strobe

@@ -13,3 +13,6 @@ cpadn  INN  0    100f
 * next-stage load
 cloadp OUTP 0    100f
 cloadn OUTN 0    100f
+
+* RSSI into its external resistor
+rrssi  RSSI 0    10k

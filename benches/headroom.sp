@@ -8,7 +8,7 @@ jeltia saturation margins
 
 vdd  VDD 0   {vdd}
 iph  VDD INP dc 0
-xdut VDD 0 INP INN OUTP OUTN D0 D1 D2 D3 D4 D5 DONE STB DECISION jeltia_core
+xdut VDD 0 INP INN OUTP OUTN D0 D1 D2 D3 D4 D5 DONE STB DECISION RSSI jeltia_core
 
 .include $ROOT/benches/trim.inc
 

@@ -31,7 +31,7 @@ rrst   RSTS   RST_N  1k
 * Front end
 * ----------------------------------------------------------------------------
 
-xdut VDD 0 INP INN OUTP OUTN CLK RST_N DONE jeltia
+xdut VDD 0 INP INN OUTP OUTN CLK RST_N DONE RSSI jeltia
 
 .save v(OUTP) v(OUTN) v(DONE) v(RST_N) i(vsup)
 

@@ -8,7 +8,11 @@ jeltia model parameters of the calibrated chain
 
 vdd  VDD 0   dc {vdd} ac 0
 iph  VDD INP dc 0 ac 1
-xdut VDD 0 INP INN OUTP OUTN D0 D1 D2 D3 D4 D5 DONE STB DECISION jeltia_core
+xdut VDD 0 INP INN OUTP OUTN D0 D1 D2 D3 D4 D5 DONE STB DECISION RSSI jeltia_core
+
+* The model covers the dark mode as the search leaves it, so the DC loop
+* stays held as while DONE is low, and DONE moves only the half unit.
+rhold xdut.xdc.vint xdut.xdc.cross 1
 
 .include $ROOT/benches/trim.inc
 

@@ -12,7 +12,7 @@ jeltia model output noise density at mid-code
 
 vdd  VDD 0   {vdd}
 iph  VDD INP dc 0 ac 1
-xdut VDD 0 INP INN OUTP OUTN D0 D1 D2 D3 D4 D5 DONE STB DECISION jeltia_core
+xdut VDD 0 INP INN OUTP OUTN D0 D1 D2 D3 D4 D5 DONE STB DECISION RSSI jeltia_core
 
 .control
 ac dec 20 1e6 2e10

@@ -11,8 +11,10 @@ jeltia input-referred noise
 .include $ROOT/benches/midcode.inc
 
 vdd  VDD 0   {vdd}
-iph  VDD INP dc 0 ac 1
-xdut VDD 0 INP INN OUTP OUTN D0 D1 D2 D3 D4 D5 DONE STB DECISION jeltia_core
+* DC light in uA, with the loop released
+.param light_ua = 0
+iph  VDD INP dc {light_ua * 1u} ac 1
+xdut VDD 0 INP INN OUTP OUTN D0 D1 D2 D3 D4 D5 DONE STB DECISION RSSI jeltia_core
 
 .control
 ac dec 40 1e6 1e9

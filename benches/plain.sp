@@ -30,13 +30,14 @@ xrep VBCG VBCG srep VSS sky130_fd_pr__nfet_01v8_lvt l=0.15 w=4 nf=2 ad=0.58 as=1
 xrrep srep VSS VSS sky130_fd_pr__res_high_po w=1.41 l=100
 .ends tia_plain
 
-.subckt plain_core VDD VSS INP INN OUTP OUTN D0 D1 D2 D3 D4 D5 DONE STROBE DECISION
+.subckt plain_core VDD VSS INP INN OUTP OUTN D0 D1 D2 D3 D4 D5 DONE STROBE DECISION RSSI
 xbias VDD VSS VBN_TIA VBCG VBN_PA VBN_BUF IDAC bias
 xtia  VDD VSS INP INN OUTP1 OUTN1 VBN_TIA VBCG tia_plain
 xpa   VDD VSS OUTP1 OUTN1 PAP PAN VBN_PA postamp
 xbuf  VDD VSS PAP PAN OUTP OUTN VBN_BUF buffer
 xdac  VDD VSS D0 D1 D2 D3 D4 D5 DONE INP INN IDAC dac
 xcmp  VDD VSS OUTP OUTN STROBE DECISION comparator
+xdc   VDD VSS OUTP OUTN INP INN DONE RSSI VBN_PA VBCG dcloop
 xroutes VSS INP INN OUTP1 OUTN1 PAP PAN OUTP OUTN IDAC VBN_TIA VBCG VBN_PA VBN_BUF routes
 .ends plain_core
 
@@ -46,7 +47,7 @@ xroutes VSS INP INN OUTP1 OUTN1 PAP PAN OUTP OUTN IDAC VBN_TIA VBCG VBN_PA VBN_B
 
 vdd  VDD 0   dc {vdd} ac 0
 iph  VDD INP dc 0 ac 1
-xdut VDD 0 INP INN OUTP OUTN D0 D1 D2 D3 D4 D5 DONE STB DECISION plain_core
+xdut VDD 0 INP INN OUTP OUTN D0 D1 D2 D3 D4 D5 DONE STB DECISION RSSI plain_core
 
 .include $ROOT/benches/trim.inc
 

@@ -1,6 +1,6 @@
-jeltia supply rejection at the calibrated code
+jeltia supply rejection, margins and light at the calibrated code
 * ============================================================================
-* psr.sp  Trim by the comparator, then supply gain and held code
+* psr.sp  Trim in the dark, then supply gain, margins, light and held code
 * ============================================================================
 
 .include $ROOT/spice/jeltia.spice
@@ -8,22 +8,65 @@ jeltia supply rejection at the calibrated code
 
 vdd    VDD  0    dc {vdd} ac 1
 iph    VDD  INP  dc 0
-xdut VDD 0 INP INN OUTP OUTN D0 D1 D2 D3 D4 D5 DONE STB DECISION jeltia_core
+xdut VDD 0 INP INN OUTP OUTN D0 D1 D2 D3 D4 D5 DONE STB DECISION RSSI jeltia_core
+
+* ----------------------------------------------------------------------------
+* Input held while DONE is low
+* ----------------------------------------------------------------------------
+* mid-code as the logic holds it before the search, with the ones current
+* of 600 uA at an extinction ratio of 9 dB
+.control
+let level = @vdd[dc]
+alter vd5 dc = $&level
+alter iph dc = 1.1m
+op
+let reverse = v(VDD) - v(INP)
+echo "reverse_bias_v = $&reverse"
+alter iph dc = 0
+alter vd5 dc = 0
+.endc
 
 .include $ROOT/benches/trim.inc
 
 .control
+set width=100000
+
 * ----------------------------------------------------------------------------
-* Calibrated part
+* Calibrated part, loop released
 * ----------------------------------------------------------------------------
 op
 let offset = 1000 * (v(OUTP) - v(OUTN))
 let offset_abs = abs(offset)
 echo "offset_signed_mv = $&offset"
 echo "offset_mv = $&offset_abs"
+show m : vds vdsat id > headroom.txt
 ac dec 40 1e6 2e8
 let gain = mag(v(OUTP) - v(OUTN))
 wrdata psr.txt gain
+
+* ----------------------------------------------------------------------------
+* DC light
+* ----------------------------------------------------------------------------
+foreach light 0 6u 11u 20u 50u 150u 300u 600u
+  alter iph dc = $light
+  op
+  let offset = 1000 * (v(OUTP) - v(OUTN))
+  let rssi = v(RSSI) / 10k
+  echo "$light $&offset $&rssi" >> light.txt
+  if $light = 11u
+    show m : vds vdsat id > margin_11.txt
+  end
+  if $light = 150u
+    show m : vds vdsat id > margin_150.txt
+  end
+  if $light = 600u
+    show m : vds vdsat id > margin_600.txt
+    ac dec 40 1e6 2e8
+    let gain = mag(v(OUTP) - v(OUTN))
+    wrdata psr600.txt gain
+  end
+end
+alter iph dc = 0
 
 * ----------------------------------------------------------------------------
 * Code held at the other end of the temperature range

@@ -25,7 +25,7 @@ vidd   VSUP   VDD    0
 * The logic holds mid-code with DONE low during power-up, so D5 follows the
 * ramping supply and the other inputs sit at ground.
 
-xdut VDD 0 INP INN OUTP OUTN 0 0 0 0 0 VDD 0 0 DECISION jeltia_core
+xdut VDD 0 INP INN OUTP OUTN 0 0 0 0 0 VDD 0 0 DECISION RSSI jeltia_core
 
 .option method=gear
 .tran 0.1n {ramp_ns*1n+2.1u} 0 1n

@@ -11,7 +11,7 @@ vdd  VDD 0   {vdd}
 vlight  light  0 pwl(0 0 5n 0 5.05n 1)
 venable enable 0 dc 0
 bph     VDD    INP i = 20u * v(light) * v(enable)
-xdut VDD 0 INP INN OUTP OUTN D0 D1 D2 D3 D4 D5 DONE STB DECISION jeltia_core
+xdut VDD 0 INP INN OUTP OUTN D0 D1 D2 D3 D4 D5 DONE STB DECISION RSSI jeltia_core
 
 .include $ROOT/benches/trim.inc
 

@@ -222,6 +222,23 @@ def prbs7(count, seed=0x7F):
     return bits
 
 
+def _eye_samples(time, value, start, period, bits, skip, max_delay_bits, phases):
+    """Samples of the ones and the zeros at every delay from 0 to
+    max_delay_bits bits, in steps of period / phases."""
+    time, value = _check_axis(time, value, "eye")
+    bits = np.asarray(bits, dtype=int)
+    if bits.size <= skip + 2 or not (np.any(bits[skip:] == 1) and np.any(bits[skip:] == 0)):
+        raise MeasureError("eye: the pattern has too few bits of each value")
+    last_sample = start + (bits.size - 1 + max_delay_bits) * period
+    if time[0] > start or time[-1] < last_sample:
+        raise MeasureError("eye: the run does not cover the pattern")
+    index = np.arange(skip, bits.size)
+    for step in range(phases * max_delay_bits + 1):
+        delay = step / phases
+        samples = np.interp(start + (index + delay) * period, time, value)
+        yield delay, samples[bits[index] == 1], samples[bits[index] == 0]
+
+
 def eye_height(time, value, start, period, bits, skip=8, max_delay_bits=3, phases=40):
     """Vertical eye opening at the best sampling phase.
 
@@ -231,19 +248,77 @@ def eye_height(time, value, start, period, bits, skip=8, max_delay_bits=3, phase
     lowest sample of the ones less the highest sample of the zeros. The
     first skip bits are left out while the pattern starts.
     """
-    time, value = _check_axis(time, value, "eye_height")
-    bits = np.asarray(bits, dtype=int)
-    if bits.size <= skip + 2 or not (np.any(bits[skip:] == 1) and np.any(bits[skip:] == 0)):
-        raise MeasureError("eye_height: the pattern has too few bits of each value")
-    last_sample = start + (bits.size - 1 + max_delay_bits) * period
-    if time[0] > start or time[-1] < last_sample:
-        raise MeasureError("eye_height: the run does not cover the pattern")
-    index = np.arange(skip, bits.size)
-    best = -math.inf
-    for step in range(phases * max_delay_bits + 1):
-        delay = step / phases
-        samples = np.interp(start + (index + delay) * period, time, value)
-        ones = samples[bits[index] == 1]
-        zeros = samples[bits[index] == 0]
-        best = max(best, float(np.min(ones) - np.max(zeros)))
-    return best
+    return max(float(np.min(ones) - np.max(zeros))
+               for _, ones, zeros in _eye_samples(time, value, start, period, bits, skip,
+                                                  max_delay_bits, phases))
+
+
+def eye_about_zero(time, value, start, period, bits, skip=8, max_delay_bits=3, phases=80):
+    """Eye seen by a slicer at a zero threshold: the opening and the width.
+
+    At each delay the margin is the smallest distance from zero of a sample
+    on its own side (negative when a sample lies on the wrong side). The
+    opening is twice the best margin, the window centred on zero that no
+    trace enters. The width is the longest run of delays, in bits, over
+    which the margin stays positive.
+    """
+    margins = np.array([min(float(np.min(ones)), -float(np.max(zeros)))
+                        for _, ones, zeros in _eye_samples(time, value, start, period, bits, skip,
+                                                           max_delay_bits, phases)])
+    longest = run = 0
+    for open_here in margins > 0:
+        run = run + 1 if open_here else 0
+        longest = max(longest, run)
+    return 2 * float(np.max(margins)), longest / phases
+
+
+# ----------------------------------------------------------------------------
+# DC loop
+# ----------------------------------------------------------------------------
+
+def low_corner(freq, real, imag, reference=100e6, peak_below=10e6):
+    """Low corner of a band-pass transimpedance and what goes with it.
+
+    Returns the highest frequency below the reference at which the
+    magnitude falls 3 dB under its value at the reference, the phase there
+    in degrees, and the largest rise above the reference value below
+    peak_below in dB (zero when there is none).
+    """
+    freq, real = _check_axis(freq, real, "low_corner")
+    _, imag = _check_axis(freq, imag, "low_corner")
+    magnitude = np.hypot(real, imag)
+    level = value_at(freq, magnitude, reference)
+    limit = level / math.sqrt(2)
+    above = np.nonzero(freq <= reference)[0]
+    corner = None
+    for k in above[::-1]:
+        if k == 0:
+            break
+        if magnitude[k] >= limit > magnitude[k - 1]:
+            fraction = (magnitude[k] - limit) / (magnitude[k] - magnitude[k - 1])
+            low, high = math.log(freq[k]), math.log(freq[k - 1])
+            corner = math.exp(low + fraction * (high - low))
+            break
+    if corner is None:
+        raise MeasureError("low_corner: the response never falls 3 dB below the reference")
+    at_corner = complex(np.interp(math.log(corner), np.log(freq), real),
+                        np.interp(math.log(corner), np.log(freq), imag))
+    inside = freq <= peak_below
+    peaking = 20 * math.log10(max(float(np.max(magnitude[inside])), level) / level)
+    return corner, math.degrees(math.atan2(at_corner.imag, at_corner.real)), peaking
+
+
+def settling(time, value, start, tolerance, final_window):
+    """Time from start after which value stays within tolerance of its mean
+    over the last final_window of the run."""
+    time, value = _check_axis(time, value, "settling")
+    if not time[0] < start < time[-1] - final_window:
+        raise MeasureError("settling: the start and the final window are not inside the run")
+    final = float(np.mean(value[time >= time[-1] - final_window]))
+    outside = np.nonzero((np.abs(value - final) > tolerance) & (time >= start))[0]
+    if outside.size == 0:
+        return 0.0
+    index = int(outside[-1])
+    if time[index] >= time[-1] - final_window:
+        raise MeasureError("settling: the value has not settled by the final window")
+    return float(time[index + 1]) - start

@@ -42,8 +42,10 @@ def run_deck(deck, folder, header, netlist, params=None):
         handle.write("\n".join(body + lines[1:]) + "\n")
 
     log = os.path.join(folder, name + ".log")
+    # ngspice reads $ROOT from the environment in the files that a deck includes
     result = subprocess.run(["ngspice", "-b", name + ".sp", "-o", name + ".log"],
-                            cwd=folder, stdout=subprocess.DEVNULL, stderr=subprocess.PIPE, text=True)
+                            cwd=folder, stdout=subprocess.DEVNULL, stderr=subprocess.PIPE, text=True,
+                            env=dict(os.environ, ROOT=root))
     text = open(log).read() if os.path.exists(log) else ""
     errors = [line for line in text.splitlines() + result.stderr.splitlines()
               if re.search(r"\berror\b", line, re.IGNORECASE)]

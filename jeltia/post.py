@@ -51,11 +51,120 @@ def post_noise(args):
 def post_psr(args):
     freq, (gain,) = table(args, "psr.txt", 1)
     emit("supply_gain_db", measure.largest_gain_db(freq, gain, 1e6, 200e6))
-
-
-def post_drift(args):
     freq, (gain,) = table(args, "held.txt", 1)
     emit("held_supply_gain_db", measure.largest_gain_db(freq, gain, 1e6, 200e6))
+    emit("margin_mv", 1e3 * smallest_margin(os.path.join(args.dir, "headroom.txt"))[0])
+
+    # DC light after a search in the dark
+    levels = light_table(os.path.join(args.dir, "light.txt"), 3)
+    expected = [0, 6e-6, 11e-6, 20e-6, 50e-6, 150e-6, 300e-6, 600e-6]
+    if sorted(levels) != sorted(expected):
+        raise measure.MeasureError("psr: light.txt does not hold every light level")
+    emit("light_offset_mv", max(abs(levels[light][0]) for light in (0, 11e-6, 600e-6)))
+    errors = {light: rssi_error_db(levels[light][1], light) for light in expected if light}
+    emit("rssi_error_db", max(abs(errors[light]) for light in expected if light >= 20e-6))
+    emit("rssi_error_6ua_db", abs(errors[6e-6]))
+    emit("light_margin_mv", 1e3 * min(smallest_margin(os.path.join(args.dir, f"margin_{name}.txt"))[0]
+                                      for name in ("11", "150", "600")))
+    freq, (gain,) = table(args, "psr600.txt", 1)
+    emit("light_supply_gain_db", measure.largest_gain_db(freq, gain, 1e6, 200e6))
+
+
+def post_light(args):
+    rows = light_table(os.path.join(args.dir, "light.txt"), 3, keyed=False)
+    if len(rows) != 4:
+        raise measure.MeasureError("light: light.txt does not hold four operating points")
+    emit("offset_mv", max(abs(row[2]) for row in rows))
+
+
+def post_lowcut(args):
+    corners, phases, peaks = [], [], []
+    for name in ("11u", "600u"):
+        freq, (real, imag) = table(args, f"lowcut_{name}", 2)
+        corner, phase, peaking = measure.low_corner(freq, real, imag)
+        emit(f"low_corner_{name}a_khz", corner / 1e3)
+        emit(f"phase_{name}a_deg", phase)
+        corners.append(corner)
+        phases.append(phase)
+        peaks.append(peaking)
+    emit("low_corner_khz", max(corners) / 1e3)
+    emit("phase_deg", min(phases))
+    emit("peaking_db", max(peaks))
+
+
+def post_lightstep(args):
+    times = []
+    for name in ("150u", "600u"):
+        time, (output,) = table(args, f"step_{name}", 1)
+        times.append(measure.settling(time, output, args.step_ns * 1e-9, 1e-3, 0.3e-6))
+        emit(f"settle_{name}a_us", 1e6 * times[-1])
+    emit("settle_us", 1e6 * max(times))
+
+
+def post_eye(args):
+    vdd = float(os.environ.get("SIGNOFF_VDD", args.vdd))
+    dc = {}
+    for words in read_words(os.path.join(args.dir, "eye_dc.txt"), 3):
+        dc[words[1]] = parse_number(words[2])
+    bits = measure.prbs7(args.bits)
+    openings, widths, reverse = [], [], []
+    for name, read_from in (("11u", 1), ("150u", 1), ("600u", 24)):
+        time, (output, inputs, rssi) = table(args, f"eye_{name}", 3)
+        start = (args.pattern_start_ns + read_from * args.bits * args.bit_ns) * 1e-9
+        opening, width = measure.eye_about_zero(time, output, start, args.bit_ns * 1e-9, bits)
+        emit(f"eye_opening_{name}a_mv", 1e3 * opening)
+        emit(f"eye_width_{name}a_ui", width)
+        openings.append(opening)
+        widths.append(width)
+        reverse.append(vdd - float(np.max(inputs)))
+        if name == "600u":
+            if name not in dc:
+                raise measure.MeasureError("eye: no DC RSSI reading at 600 uA")
+            stop = start + args.bits * args.bit_ns * 1e-9
+            average = measure.window_mean(time, rssi, start, stop)
+            emit("rssi_pattern_db", abs(10 * math.log10(average / dc[name])))
+    emit("eye_opening_mv", 1e3 * min(openings))
+    emit("eye_width_ui", min(widths))
+    emit("reverse_bias_v", min(reverse))
+
+
+RSSI_RATIO = 10
+
+
+def rssi_error_db(rssi, light):
+    if rssi <= 0:
+        raise measure.MeasureError(f"RSSI reads {rssi:g} A at {light:g} A of light")
+    return 10 * math.log10(RSSI_RATIO * rssi / light)
+
+
+def parse_number(word):
+    try:
+        return float(word.replace("u", "e-6").replace("m", "e-3"))
+    except ValueError:
+        raise measure.MeasureError(f"{word} is not a number") from None
+
+
+def read_words(path, count):
+    try:
+        lines = [line.split() for line in open(path).read().splitlines() if line.strip()]
+    except OSError as error:
+        raise measure.MeasureError(f"{path}: cannot be read ({error})") from None
+    if not lines or any(len(words) != count for words in lines):
+        raise measure.MeasureError(f"{path}: every line must hold {count} words")
+    return lines
+
+
+def light_table(path, count, keyed=True):
+    """Rows that a deck echoed, one an operating point, light first."""
+    rows = [[parse_number(word) for word in words] for words in read_words(path, count)]
+    if not keyed:
+        return rows
+    table = {}
+    for row in rows:
+        if row[0] in table:
+            raise measure.MeasureError(f"{path}: light {row[0]:g} appears twice")
+        table[row[0]] = row[1:]
+    return table
 
 
 def post_plain(args):
@@ -131,26 +240,35 @@ def post_ktc(args):
     emit("ktc_error_pct", 100 * abs(measured / expected - 1))
 
 
-# signal path, bias outputs and DAC sources; switches, logic, the
+# signal path, bias outputs, DAC sources and DC loop; switches, logic, the
 # comparator and the bias start-up are left out
 BIASED_PREFIXES = ("m.xdut.xtia.", "m.xdut.xpa.", "m.xdut.xbuf.", "m.xdut.xbias.",
-                   "m.xdut.xdac.xsrc", "m.xdut.xdac.xdiode")
-UNBIASED_PREFIXES = ("m.xdut.xbias.xmps", "m.xdut.xbias.xmns")
+                   "m.xdut.xdac.xsrc", "m.xdut.xdac.xdiode", "m.xdut.xdc.")
+# in dcloop: the twin that the INP side starves, the diode it starves, the
+# hold devices, the integrator's enable switch, and the clamp amplifier that
+# is off once DONE is high
+UNBIASED_PREFIXES = ("m.xdut.xbias.xmps", "m.xdut.xbias.xmns", "m.xdut.xdc.xc.",
+                     "m.xdut.xdc.xdn", "m.xdut.xdc.xh", "m.xdut.xdc.xq", "m.xdut.xdc.xte")
 
 
-def post_headroom(args):
-    devices = measure.read_show(os.path.join(args.dir, "headroom.txt"), ("vds", "vdsat", "id"))
+def smallest_margin(path):
+    devices = measure.read_show(path, ("vds", "vdsat", "id"))
     # dummies of a drawn block have every terminal on one net
     biased = {name: values for name, values in devices.items()
               if name.startswith(BIASED_PREFIXES) and not name.startswith(UNBIASED_PREFIXES)
               and not (abs(values["vds"]) < 1e-3 and abs(values["id"]) < 1e-9)}
     if not biased:
-        raise measure.MeasureError("headroom: no biased device in the operating point")
+        raise measure.MeasureError(f"{path}: no biased device in the operating point")
     margins = {name: abs(values["vds"]) - abs(values["vdsat"]) for name, values in biased.items()}
     worst = min(margins, key=margins.get)
-    print(f"smallest margin at {worst}")
-    emit("devices", len(margins))
-    emit("margin_mv", 1e3 * margins[worst])
+    print(f"{os.path.basename(path)}: smallest margin at {worst}")
+    return margins[worst], len(margins)
+
+
+def post_headroom(args):
+    margin, count = smallest_margin(os.path.join(args.dir, "headroom.txt"))
+    emit("devices", count)
+    emit("margin_mv", 1e3 * margin)
 
 
 def _first_rise(time, value, threshold, name):
@@ -167,7 +285,8 @@ def _first_rise(time, value, threshold, name):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="jeltia.post")
-    parser.add_argument("bench", choices=["ac", "noise", "psr", "plain", "step", "startup", "link", "ktc", "headroom", "drift"])
+    parser.add_argument("bench", choices=["ac", "noise", "psr", "plain", "step", "startup", "link", "ktc", "headroom",
+                                          "light", "lowcut", "lightstep", "eye"])
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--step-ns", type=float, default=5.0)
     parser.add_argument("--nominal-ua", type=float, nargs="*", default=[])
@@ -180,6 +299,7 @@ def main(argv=None):
     parser.add_argument("--vdd", type=float, default=1.8)
     parser.add_argument("--temp", type=float, default=27.0)
     parser.add_argument("--cap-ff", type=float, default=1000.0)
+    parser.add_argument("--pattern-start-ns", type=float, default=20.0)
     args = parser.parse_args(argv)
     handler = globals()[f"post_{args.bench}"]
     try:

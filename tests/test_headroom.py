@@ -88,15 +88,11 @@ def test_garbled_rows_fail(tmp_path):
         measure.read_show(path, ("vds", "vdsat", "id"))
 
 
-def test_held_supply_gain_is_the_largest_in_band(tmp_path, capsys):
-    freq = np.logspace(6, np.log10(2e8), 93)
-    gain = np.where(freq < 1e7, 0.01, 0.05)
-    columns = np.column_stack([freq, gain])
-    np.savetxt(tmp_path / "held.txt", columns)
-    assert post.main(["drift", "--dir", str(tmp_path)]) == 0
-    printed = capsys.readouterr().out
-    assert "held_supply_gain_db = -26.0206" in printed
-
-
-def test_held_supply_gain_without_table_fails(tmp_path):
-    assert post.main(["drift", "--dir", str(tmp_path)]) == 1
+def test_dcloop_devices_count_and_the_starved_twin_does_not(tmp_path, capsys):
+    devices = [("m.xdut.xdc.xsp.msky13", device(0.40, 0.20)),
+               ("m.xdut.xdc.xc.msky130", device(0.01, 0.20)),
+               ("m.xdut.xdc.xqc.msky13", device(0.45, 0.00, 0.0))]
+    status, figures, _ = run_headroom(tmp_path, capsys, devices)
+    assert status == 0
+    assert figures["margin_mv"] == pytest.approx(200.0, abs=1e-6)
+    assert figures["devices"] == 1

@@ -1,0 +1,145 @@
+# ============================================================================
+# test_light.py  Eye about zero, low corner, settling and RSSI figures
+# ============================================================================
+
+import math
+
+import numpy as np
+import pytest
+
+from jeltia import measure, post
+
+
+# ----------------------------------------------------------------------------
+# Eye about a zero threshold
+# ----------------------------------------------------------------------------
+
+def square_eye(bits, period, level_one, level_zero, edge_fraction):
+    """A pattern with straight edges of edge_fraction of a bit."""
+    time = np.linspace(0, (len(bits) + 4) * period, 40 * (len(bits) + 4) + 1)
+    value = np.empty_like(time)
+    for k, t in enumerate(time):
+        index = min(int(t // period), len(bits) - 1)
+        previous = bits[index - 1] if index else bits[0]
+        level = level_one if bits[index] else level_zero
+        before = level_one if previous else level_zero
+        into = (t - index * period) / (edge_fraction * period)
+        value[k] = before + (level - before) * min(into, 1.0)
+    return time, value
+
+
+def test_eye_about_zero_of_a_centred_eye():
+    bits = measure.prbs7(127)
+    time, value = square_eye(bits, 1.0, 0.05, -0.05, 0.2)
+    opening, width = measure.eye_about_zero(time, value, 0.0, 1.0, bits)
+    assert opening == pytest.approx(0.10, abs=1e-6)
+    # every edge crosses zero at the same phase, so the eye is a whole bit wide
+    assert width == pytest.approx(1.0, abs=0.02)
+
+
+def test_eye_about_zero_sees_an_offset_eye_as_smaller():
+    bits = measure.prbs7(127)
+    time, value = square_eye(bits, 1.0, 0.08, -0.02, 0.2)
+    opening, _ = measure.eye_about_zero(time, value, 0.0, 1.0, bits)
+    assert opening == pytest.approx(0.04, abs=1e-6)
+
+
+def test_eye_about_zero_closed_when_the_zeros_cross():
+    bits = measure.prbs7(127)
+    time, value = square_eye(bits, 1.0, 0.05, 0.01, 0.2)
+    opening, width = measure.eye_about_zero(time, value, 0.0, 1.0, bits)
+    assert opening < 0
+    assert width == 0
+
+
+def test_eye_about_zero_needs_the_whole_pattern():
+    bits = measure.prbs7(127)
+    time, value = square_eye(bits, 1.0, 0.05, -0.05, 0.2)
+    with pytest.raises(measure.MeasureError):
+        measure.eye_about_zero(time[: len(time) // 2], value[: len(time) // 2], 0.0, 1.0, bits)
+
+
+# ----------------------------------------------------------------------------
+# Low corner
+# ----------------------------------------------------------------------------
+
+def high_pass(freq, corner, sign):
+    """First-order high pass of gain 1000; sign -1 is the reversed loop."""
+    s = 2j * np.pi * freq
+    response = 1000 * s / (s + sign * 2 * np.pi * corner)
+    return response.real, response.imag
+
+
+@pytest.mark.parametrize("sign, phase", [(1, 45.0), (-1, -45.0)])
+def test_low_corner_and_phase_of_a_first_order_high_pass(sign, phase):
+    freq = np.logspace(3, np.log10(2e8), 200)
+    real, imag = high_pass(freq, 300e3, sign)
+    corner, measured, peaking = measure.low_corner(freq, real, imag)
+    assert corner == pytest.approx(300e3, rel=0.01)
+    assert abs(measured - phase) < 1.0 or abs(abs(measured) - 135.0) < 1.0 and sign < 0
+    assert peaking == pytest.approx(0.0, abs=1e-9)
+
+
+def test_low_corner_sees_a_peak():
+    freq = np.logspace(3, np.log10(2e8), 300)
+    s = 2j * np.pi * freq
+    w = 2 * np.pi * 300e3
+    response = 1000 * s * s / (s * s + 0.5 * w * s + w * w)
+    _, _, peaking = measure.low_corner(freq, response.real, response.imag)
+    assert peaking == pytest.approx(20 * math.log10(1 / (0.5 * math.sqrt(1 - 0.0625))), abs=0.05)
+
+
+def test_low_corner_without_a_corner_fails():
+    freq = np.logspace(3, 8, 50)
+    with pytest.raises(measure.MeasureError):
+        measure.low_corner(freq, np.full(freq.size, 5.0), np.zeros(freq.size))
+
+
+# ----------------------------------------------------------------------------
+# Settling
+# ----------------------------------------------------------------------------
+
+def test_settling_of_an_exponential():
+    time = np.linspace(0, 10e-6, 2001)
+    value = np.where(time < 1e-6, 0.0, 0.1 * np.exp(-(time - 1e-6) / 0.5e-6))
+    settle = measure.settling(time, value, 1e-6, 1e-3, 0.3e-6)
+    assert settle == pytest.approx(0.5e-6 * math.log(100), rel=0.01)
+
+
+def test_settling_not_reached_fails():
+    time = np.linspace(0, 2e-6, 401)
+    value = 0.1 * np.exp(-time / 1e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.settling(time, value, 0.1e-6, 1e-4, 0.3e-6)
+
+
+# ----------------------------------------------------------------------------
+# Light tables and RSSI
+# ----------------------------------------------------------------------------
+
+def test_rssi_error_is_in_optical_decibels():
+    assert post.rssi_error_db(60e-6, 600e-6) == pytest.approx(0.0, abs=1e-12)
+    assert post.rssi_error_db(2 * 60e-6, 600e-6) == pytest.approx(10 * math.log10(2))
+    with pytest.raises(measure.MeasureError):
+        post.rssi_error_db(0.0, 600e-6)
+
+
+def test_light_table_reads_suffixes_and_refuses_repeats(tmp_path):
+    path = tmp_path / "light.txt"
+    path.write_text("0 -0.4 6E-08\n6u 0.2 6.1E-07\n600u 0.9 5.9E-05\n")
+    table = post.light_table(path, 3)
+    assert table[600e-6] == [0.9, 5.9e-5]
+    path.write_text("6u 0.2 6.1E-07\n6u 0.3 6.1E-07\n")
+    with pytest.raises(measure.MeasureError):
+        post.light_table(path, 3)
+    path.write_text("6u 0.2\n")
+    with pytest.raises(measure.MeasureError):
+        post.light_table(path, 3)
+
+
+def test_light_offset_is_the_worst_of_four(tmp_path, capsys):
+    (tmp_path / "light.txt").write_text("45u 45u -0.7\n45u 0 3.5\n600u 600u 0.9\n600u 0 -4.25\n")
+    assert post.main(["light", "--dir", str(tmp_path)]) == 0
+    assert "offset_mv = 4.25" in capsys.readouterr().out
+    (tmp_path / "light.txt").write_text("45u 45u -0.7\n45u 0 3.5\n600u 600u 0.9\n")
+    assert post.main(["light", "--dir", str(tmp_path)]) == 1
