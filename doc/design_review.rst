@@ -402,3 +402,75 @@ unless a command is named.
        model takes the current as j omega dC (vdd - vcm).
      - ``make dummy-steps``: model within 0.3 dB of the psr bench from
        180 to 220 fF; ``tests/test_model.py``.
+
+4. Review of the light mode
+===========================
+
+The light mode was worked through against the receive range of
+1000BASE-LX and -SX (11 to 600 uA of average photocurrent at an extinction
+ratio of 9 dB) before it was built. The table gives each case and the row
+that now covers it. Where the row is still open, ``signoff/pending`` says
+so with its best figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 30 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - L1
+     - The dark rows never see the INP sink at 600 uA, where its gm is
+       several millisiemens, so ripple on its gate that is harmless in the
+       dark becomes a single-ended current, and the sink's own margin at
+       the lowest INP is never checked.
+     - serious
+     - Supply gain and saturation margin also run under DC light. The
+       sinks, the RSSI copy and the integrating capacitor are referred to
+       VSS. The supply row under light is open at -17.8 dB
+       (``doc/notes/dcloop_light_supply.rst``).
+     - light_supply_rejection and light_saturation_margin rows, psr bench,
+       every corner, 10 samples.
+   * - L2
+     - At 600 uA and ER 9 dB the ones turn the CG device off and the zeros
+       pull OUTP1 toward INP, so a means that holds only the ones edge
+       fails.
+     - serious
+     - Clamps were chosen over a gain step: a passive low-threshold clamp
+       on each input for the ones, and no clamp on OUTP1, because the
+       600 uA eye at tt opens 1081 mV and 0.91 UI with the zeros clipped in
+       the postamp. The reverse bias on the ones is still open
+       (``doc/notes/dcloop_clamps.rst``).
+     - light_eye_opening, light_eye_width and light_eye_reverse_bias rows,
+       eye bench, every corner and crossing; rssi_pattern row.
+   * - L3
+     - With a sink on INP only, light at power-up is trimmed as offset and
+       leaves an offset of the other sign when it goes.
+     - serious
+     - The actuator is two-sided: an INN sink of up to 100 uA, driven by
+       the same integrator through a starved twin of the INP sink, so only
+       one conducts. The first cut took only 22 uA
+       (``doc/notes/dcloop_inn_range.rst``).
+     - search_light_offset row, light bench, 45 and 600 uA searches, light
+       on and off, every corner, 10 samples.
+   * - L4
+     - While DONE is low the loop is held, and 1.1 mA on the ones of the
+       brightest light lifts INP beyond the supply.
+     - serious
+     - An amplifier enabled while DONE is low holds INP at a follower of
+       the CG gate line with its own NMOS (1.05 V of reverse bias at
+       slow_hot). The hold itself had to be made fast
+       (``doc/notes/dcloop_hold.rst``).
+     - reverse_bias_held row, psr bench, every corner, 10 samples; offset
+       and function rows of the link bench.
+   * - L5
+     - An integrator loop of either sense gives the same magnitude, and an
+       operating point can settle on the reversed loop's balance.
+     - serious
+     - The sense is read from the phase at the low corner (+45 degrees
+       at tt) and from a light step. The planted fault
+       ``dcloop_sense_reversed`` exchanges the integrator's inputs.
+     - light_phase row (the fault's target) and light_step row, every
+       corner.
