@@ -33,6 +33,12 @@ the code.
 
 ## 1. Results
 
+The figures in this section come from the CI run of commit 3f34337, before
+the DC loop of section 6 was added to the core. The DC loop adds input
+capacitance and bias loads, so some of these figures have moved. The CI
+run with the loop in place is not yet recorded here, and the light rows
+are not yet in this table (listed in `signoff/pending`).
+
 The table below gives the worst figure over the corners (tt, slow_hot,
 slow_cold, fast_cold) and, where the row asks for it, over the fixed-seed
 mismatch samples. Every figure comes from `signoff run signoff/jeltia.toml`
@@ -186,6 +192,7 @@ which is SystemVerilog run in co-simulation.
 | dac          | spice/dac.spice        | filtered cell rail, local diode, 6 binary PMOS bits of unit half cells, half unit steered by DONE, steering switches |
 | comparator   | spice/comparator.spice | PMOS-input StrongARM, NOR set-reset latch                       |
 | cal_sar      | rtl/cal_sar.sv         | wait 24 cycles, 3 cycles a bit, freeze and done                 |
+| dcloop       | spice/dcloop.spice     | integrator, INP sink, INN sink by a starved twin, RSSI mirror, held-off copies, input clamps, hold while DONE is low |
 | top level    | spice/jeltia.spice     | jeltia_core (analog) and jeltia (with spice/cal_logic.spice)    |
 
 `spice/cal_logic.spice` runs `cal_sar` in Icarus through d_cosim behind
@@ -231,11 +238,14 @@ the measurements in `jeltia/measure.py` and their tests in `tests/`.
 |------------|----------------------|-----------------------------------------------------------------|
 | ac         | benches/ac.sp        | zt_db, bw_mhz at the code that the sample's own trim picks      |
 | noise      | benches/noise.sp     | irn_na (.noise on the sparse solver, DAC at mid-code)           |
-| psr        | benches/psr.sp       | supply_gain_db, code and the residual at the trimmed code       |
-| drift      | benches/psr.sp       | the same trim, then held_offset_mv and held_supply_gain_db at the other end of -40 to 85 C |
+| psr        | benches/psr.sp       | supply_gain_db, code and the residual at the trimmed code; margin_mv; held_offset_mv and held_supply_gain_db at the other end of -40 to 85 C; reverse_bias_v with DONE low and 1.1 mA; under DC light after the dark search: light_offset_mv, rssi_error_db, rssi_error_6ua_db, light_margin_mv, light_supply_gain_db |
+| light      | benches/light.sp     | offset_mv after a search with 45 and then 600 uA of light, light on and off |
+| lowcut     | benches/lowcut.sp    | low_corner_khz, peaking_db, phase_deg at 11 and 600 uA           |
+| lightstep  | benches/lightstep.sp | settle_us after a 10 % light step at 150 and 600 uA              |
+| eye        | benches/eye.sp       | eye_opening_mv, eye_width_ui about a zero threshold, reverse_bias_v, rssi_pattern_db, PRBS7 at ER 9 dB, 11, 150 and 600 uA |
 | step       | benches/step.sp      | overshoot_pct (worst of OUTP-OUTN and INP-INN), cm_peak_mv, at the trimmed code |
 | startup    | benches/startup.sp   | settle_ns of every bias branch, IDAC and the DAC MSB cell, whole core at mid-code |
-| headroom   | benches/headroom.sp  | margin_mv (smallest saturation margin, and the device), common modes and offsets at the trimmed code |
+| headroom   | benches/headroom.sp  | margin_mv (smallest saturation margin, and the device), common modes and offsets at the trimmed code, at the crossings |
 | comparator | benches/comparator.sp| offset_mv and decisions at plus and minus 2 mV, at the core's own output common mode |
 | link       | benches/link.sp      | eye_height_mv, offset_mv, offset_precal_mv, cal_cycles, power_mw |
 | plain      | benches/plain.sp     | zt_db, bw_mhz, irn_na, supply_gain_db of the stage without cross-coupling |
@@ -256,11 +266,38 @@ run one corner at a time with `signoff sim signoff/jeltia.toml BENCH
 --corner CORNER`, and the kT/C deck also runs under pytest
 (`tests/test_ktc.py`), which checks it against kT/C within 2 %.
 
-Five faults are planted as patches in `tests/faults/` and run by
-signoff: the coupling capacitors returned to their own sources in the
+Six faults are planted as patches in `tests/faults/` and run by
+signoff: the DC loop's integrator inputs exchanged (aimed at the light_phase row), the coupling capacitors returned to their own sources in the
 netlist and the drawing alike (aimed at the bandwidth row, 211 MHz at
 slow_hot), the bias start-up pull-down left out (startup row, 2100 ns),
 bit 4 of the DAC built with half its cells (the model's calibration_model
 row, 38 to 61 mV over every sample), the next trial bit of cal_sar never
 set (logic_bench row, 20797 failures), and one Cc drawn with its plates
 exchanged (caught by lvs of tia_input). All five are caught.
+
+## 6. Light
+
+A DC loop (`spice/dcloop.spice`) removes the average photocurrent of the
+1000BASE-LX and -SX receive range (about 11 to 600 uA at 0.9 and 0.6 A/W)
+and reports it at the port RSSI, a tenth of the INP sink's current sourced
+into an external resistor (10 kOhm on the benches). One integrator of
+OUTP - OUTN (a low-threshold PMOS pair in weak inversion on 10 pF to VSS)
+drives an NMOS sink on INP, and through a starved twin of that sink a sink
+of up to 100 uA on INN, so only one of them conducts. While DONE is low the
+integrator is off, its node is held where the INP sink carries about
+0.5 uA, and an amplifier holds INP with its own NMOS against the ones of the
+brightest light. Passive low-threshold clamps take the ones of an overload.
+The RSSI reads the light only after a search in the dark; a host requests a
+new search with RST_N. The model covers the dark mode only.
+
+At tt (schematic dcloop, tia_input and postamp extracted, `signoff sim`
+runs on the nominal sample) the loop holds the offset within 1 mV from 0 to
+600 uA, the RSSI lies within 0.3 dB of the light from 20 to 600 uA, the
+600 uA eye opens 1081 mV and 0.91 UI about a zero threshold, the low corner
+is 555 kHz at 600 uA with +45 degrees of phase, and a 10 % light step
+settles within 2.5 us. Rows still open are listed in `signoff/pending`:
+the peaking near the low corner, the low corner at fast_cold, the supply
+gain under 600 uA, the reverse bias on the ones of the 600 uA eye, the
+input stage's own bandwidth with the loop's devices on its inputs, the link
+run with light at power-up, and the light sections of this table and of
+the datasheet.
