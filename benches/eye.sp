@@ -26,7 +26,8 @@ xdut VDD 0 INP INN OUTP OUTN D0 D1 D2 D3 D4 D5 DONE STB DECISION RSSI jeltia_cor
 * ----------------------------------------------------------------------------
 * 11 and 150 uA keep the chain linear, so one pattern after the start is
 * read. At 600 uA the ones clip, and the loop settles to a balance of its
-* own over some 2.4 us before the 25th pattern is read.
+* own over some 2.4 us before the 25th pattern is read, on a step of
+* 100 ps at most to keep the run short.
 .control
 save v(OUTP) v(OUTN) v(INP) v(RSSI)
 foreach light 11u 150u 600u
@@ -35,7 +36,7 @@ foreach light 11u 150u 600u
   let rssi = v(RSSI) / 10k
   echo "rssi_dc $light $&rssi" >> eye_dc.txt
   if $light = 600u
-    tran 50p 2570n 0 50p
+    tran 50p 2570n 0 100p
   else
     tran 20p 230n 0 50p
   end

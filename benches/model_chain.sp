@@ -11,8 +11,10 @@ iph  VDD INP dc 0 ac 1
 xdut VDD 0 INP INN OUTP OUTN D0 D1 D2 D3 D4 D5 DONE STB DECISION RSSI jeltia_core
 
 * The model covers the dark mode as the search leaves it, so the DC loop
-* stays held as while DONE is low, and DONE moves only the half unit.
-rhold xdut.xdc.vint xdut.xdc.cross 1
+* is frozen at its hold state once the search ends, and DONE moves only the
+* half unit. rfreeze is open until then.
+rfreeze xdut.xdc.vint freeze 1e15
+vfreeze freeze 0 dc 0
 
 .include $ROOT/benches/trim.inc
 
@@ -43,6 +45,16 @@ ccmp    CMP_OUT  0        5f
 .csparam supply = {vdd}
 
 .control
+* ----------------------------------------------------------------------------
+* Loop frozen at its hold state
+* ----------------------------------------------------------------------------
+alter vdone dc = 0
+op
+let held = v(xdut.xdc.vint)
+alter vfreeze dc = $&held
+alter rfreeze = 1
+alter vdone dc = $supply
+
 * ----------------------------------------------------------------------------
 * Operating point at the calibrated code
 * ----------------------------------------------------------------------------

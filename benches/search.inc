@@ -21,13 +21,14 @@ alter vd5 dc = 0
 * Successive approximation
 * ----------------------------------------------------------------------------
 * The bit under trial is set and kept while the comparator, strobed once
-* from the operating point, still reports OUTP above OUTN. Control
+* from the operating point, still reports OUTP above OUTN. The latch is
+* read 2 ns after the strobe falls, as it holds the decision. Control
 * variables carry the code across the plots that each run makes.
 set code = 0
 set weight = 32
 foreach source vd5 vd4 vd3 vd2 vd1 vd0
   alter $source dc = $supply
-  tran 20p 20n
+  tran 20p 14n
   let decision = v(DECISION)[length(v(DECISION)) - 1]
   if decision > $supply / 2
     let next = $code + $weight

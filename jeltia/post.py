@@ -245,10 +245,12 @@ def post_ktc(args):
 BIASED_PREFIXES = ("m.xdut.xtia.", "m.xdut.xpa.", "m.xdut.xbuf.", "m.xdut.xbias.",
                    "m.xdut.xdac.xsrc", "m.xdut.xdac.xdiode", "m.xdut.xdc.")
 # in dcloop: the twin that the INP side starves, the diode it starves, the
-# hold devices, the integrator's enable switch, and the clamp amplifier that
-# is off once DONE is high
+# hold devices, the integrator's enable switch, the clamp amplifier that is
+# off once DONE is high, and the clamps' reference diode, which sits in weak
+# inversion with its drain on its gate
 UNBIASED_PREFIXES = ("m.xdut.xbias.xmps", "m.xdut.xbias.xmns", "m.xdut.xdc.xc.",
-                     "m.xdut.xdc.xdn", "m.xdut.xdc.xh", "m.xdut.xdc.xq", "m.xdut.xdc.xte")
+                     "m.xdut.xdc.xdn", "m.xdut.xdc.xh", "m.xdut.xdc.xq", "m.xdut.xdc.xte",
+                     "m.xdut.xdc.xcr")
 
 
 def smallest_margin(path):
