@@ -474,3 +474,74 @@ so with its best figure.
        ``dcloop_sense_reversed`` exchanges the integrator's inputs.
      - light_phase row (the fault's target) and light_step row, every
        corner.
+
+5. Review of the chosen overload means and the two-sided loop
+=============================================================
+
+One reviewer read the specification, the light mode of the plan and the
+first dcloop netlist (0.3 uA crossover reference, regular-threshold
+integrator pair, passive clamps on an unheld gate line) and worked its
+cases with short ngspice checks without mismatch. The five faults found,
+and what became of them, are given in the table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 30 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - V1
+     - 45 or 600 uA at power-up, then dark: the search ends near code 63,
+       and the INN sink, limited to 19.5 uA at fast_cold and 27.7 uA at
+       slow_hot, leaves -43 to -81 mV.
+     - blocking
+     - The INN sink mirrors 0.25 uA about 400 times (up to 100 uA), from a
+       long reference (``doc/notes/dcloop_inn_range.rst``).
+     - search_light_offset row, light bench.
+   * - V2
+     - 600 uA of DC light: supply gain -16.6 dB at tt, -13.3 dB at
+       fast_cold. The INP sink's output conductance (110 to 126 uS) turns
+       the input common mode, which moves 0.31 to 0.38 V per volt of
+       supply at 33 MHz, into a current on INP alone.
+     - blocking
+     - Degeneration raised the output resistance by about 1.5 and the gain
+       reached -19.5 to -22 dB. A cascode does not fit, because INP sits
+       at 0.38 to 0.40 V at the cold corners and both devices need
+       100 mV of margin. Open in ``signoff/pending``
+       (``doc/notes/dcloop_light_supply.rst``).
+     - light_supply_rejection row, psr bench.
+   * - V3
+     - PRBS7 at 600 uA, slow_hot: the clamps' gate line, held by 0.25 uA,
+       rose with INP from 0.38 to 1.08 V, so INP reached 1.34 V.
+     - blocking
+     - 2 pF now holds the gate line, and the clamps are twice as wide.
+       The lowest reverse bias in the 600 uA eye is still 0.58 V at
+       slow_hot, because the clipped chain moves the loop's balance (V4).
+       Open in ``signoff/pending`` (``doc/notes/dcloop_clamps.rst``).
+     - light_eye_reverse_bias row, eye bench, corners and crossings.
+   * - V4
+     - The clipping at 600 uA is asymmetric, so the loop's balance under
+       the pattern differs from the average current, and the RSSI read
+       over the pattern moves (0.57 dB at tt in that check, 3.4 dB at
+       slow_hot in the eye bench).
+     - serious
+     - None within clamps: only a gain step in a high-light mode keeps the
+       chain linear at 600 uA on 1.62 V, because the CG current swings
+       by plus or minus 0.47 mA and RD would have to be under about
+       650 Ohm. Open in ``signoff/pending``.
+     - rssi_pattern and light_eye rows, eye bench.
+   * - V5
+     - 150 uA at fast_cold: the regular-threshold integrator pair leaves
+       the tail 13 mV, and the step settles in 7.3 us. The load mirror's
+       pole sits six to eight times above the crossover, so the
+       transimpedance peaks about 1 dB at 600 uA.
+     - serious
+     - A low-threshold pair, and 100 Ohm in the source of the INP sink,
+       which takes a third of its gm off at 600 uA. Peaking fell to 0.45
+       to 0.68 dB, the low corner at fast_cold from 1532 to 745 kHz, and
+       the step at slow_cold settles in 2.6 us (schematic dcloop, nominal
+       sample, ``signoff sim``).
+     - light_peaking, light_low_corner, light_step rows.

@@ -2,26 +2,37 @@
 Hold of the DC loop at power-up
 ==========================================
 
-1. Failure
-==========
+1. Failures
+===========
 
 With the integrator node tied to the crossover node while DONE was low,
-the link bench at tt read 253 mV of offset after calibration against
-15 mV.
+the link bench at tt read 253 mV of offset after calibration.
 
-2. Cause
-========
+A PMOS that charged the node until the crossover node fell to an lvt
+threshold overshot by 0.6 V at fast_cold, and a 0.13 uA discharge could
+not take it back within the search. With the threshold set on the
+crossover node itself, cross had to fall below 0.1 V at fast_cold, where
+the twin left saturation and the INP sink held 53 uA. Three of five link
+samples at fast_cold then read 95 to 200 mV.
 
-The 0.5 uA reference had to charge the 10 pF integrating capacitor to
-about 0.4 V, which takes some 7 us. During the whole search the node was
-still low, the twin device was off, and the INN sink carried tens of
-microamperes that changed while the search ran. The operating-point
-benches did not show it, because an operating point has no time.
+The clamp amplifier compared INP with vf, which sits at the normal INP at
+fast_cold, so it sank current during the search and let it go when DONE
+rose.
+
+2. Causes
+=========
+
+The 0.5 uA reference alone charges 10 pF to 0.4 V in about 7 us. A fast
+charge needs a sense that does not depend on a threshold voltage, and
+a limited current.
 
 3. Fix
 ======
 
-While DONE is low, the integrator is off and a PMOS charges its node until
-the crossover node falls to the threshold of an lvt NMOS, against a
-0.13 uA discharge. The link bench then read 0.62 mV after calibration, a
-71.8 mV eye and 42 cycles at tt.
+A fifth-size copy of the INP sink is starved by 0.1 uA, and that node
+switches a charge of at most 20 uA against a 5 uA discharge. The hold
+then sets the INP sink near 0.5 uA at every corner and the twin at twice
+its reference, so the INN sink is off. The integrator is off while DONE is
+low. The clamp amplifier's INP side is four times wider, so it trips some
+45 mV above vf. The link bench at fast_cold then read 0.08 to 4.0 mV over
+five samples (before the last resizing of the sinks).
