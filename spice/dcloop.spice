@@ -35,19 +35,19 @@ xci3     vint     VSS      sky130_fd_pr__cap_mim_m3_1       w=35 l=35
 * ----------------------------------------------------------------------------
 * Hold while DONE is low
 * ----------------------------------------------------------------------------
-* While DONE is low, xhp charges vint until xht, a fifth of the INP sink,
-* carries the 0.1 uA of xhs. The INP sink then carries about 0.5 uA, and
+* While DONE is low, xhp charges vint until xht, 0.6 of the INP sink,
+* carries the 0.3 uA of xhs. The INP sink then carries about 0.5 uA, and
 * the twin xc twice its 0.25 uA reference, so the INN sink is off. The search
 * trims that state, and the loop is released from it. The integrator is
-* off meanwhile, so the search sees no loop. The 10 pF needs some 20 uA to
+* off meanwhile, so the search sees no loop. The 10 pF needs some 40 uA to
 * get there before the first trial bit; a plain diode on the reference took
 * 7 us, an unlimited charge overshot by 0.6 V at fast_cold, and against a
 * 1 uA discharge a 150 mV overshoot outlasted the search.
-xht      hsense   vint     VSS      VSS  sky130_fd_pr__nfet_01v8_lvt  l=0.5   w=16    nf=4   ad=2.32  as=3.48  pd=18.3  ps=27.5
-xhs      hsense   nbp      VDD      VDD  sky130_fd_pr__pfet_01v8  l=8     w=0.42  nf=1   ad=0.12  as=0.12  pd=1.42  ps=1.42   $ 0.1 uA
+xht      hsense   vint     VSS      VSS  sky130_fd_pr__nfet_01v8_lvt  l=0.5   w=48    nf=12  ad=6.96  as=7.54  pd=55.7  ps=61.2
+xhs      hsense   nbp      VDD      VDD  sky130_fd_pr__pfet_01v8  l=2.7   w=0.42  nf=1   ad=0.12  as=0.12  pd=1.42  ps=1.42   $ 0.3 uA
 xhn      hgate    hsense   VSS      VSS  sky130_fd_pr__nfet_01v8  l=0.5   w=1     nf=1   ad=0.29  as=0.29  pd=2.58  ps=2.58
 xhl      hgate    nbp      VDD      VDD  sky130_fd_pr__pfet_01v8  l=2     w=2     nf=1   ad=0.58  as=0.58  pd=4.58  ps=4.58   $ 2 uA load turns xhp off within a few ns
-xhi      hlim     nbp      VDD      VDD  sky130_fd_pr__pfet_01v8  l=2     w=20    nf=4   ad=2.9   as=3.6   pd=23.2  ps=28.8   $ 20 uA at most
+xhi      hlim     nbp      VDD      VDD  sky130_fd_pr__pfet_01v8  l=2     w=80    nf=16  ad=11.6  as=12.3  pd=92.6  ps=98.4   $ 80 uA at most, for slow_cold
 xhe      hsrc     DONE     hlim     VDD  sky130_fd_pr__pfet_01v8  l=0.15  w=4     nf=1   ad=1.16  as=1.16  pd=8.58  ps=8.58   $ off once DONE rises
 xhp      vint     hgate    hsrc     VDD  sky130_fd_pr__pfet_01v8  l=0.5   w=2     nf=1   ad=0.58  as=0.58  pd=4.58  ps=4.58
 xhd      vint     VBN      hdis     VSS  sky130_fd_pr__nfet_01v8  l=0.5   w=1     nf=1   ad=0.29  as=0.29  pd=2.58  ps=2.58   $ 5 uA against which xhp regulates, which takes back an overshoot in tens of ns

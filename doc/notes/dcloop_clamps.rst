@@ -17,10 +17,11 @@ slow_hot, but it leaked about 10 uA at the normal INP. Its conductance took
 slow_hot from 736 to 627 MHz (ac bench, tt and slow_hot, tia_input and
 postamp extracted).
 
-The 600 uA eye at tt (eye bench, nominal sample) still lifts INP to
-1.16 V on the ones, 0.64 V of reverse bias against 0.8 V. The gate line
-of the passive clamps is a node of 0.4 uA, and INP pulls it up through the
-clamp's gate capacitance as it rises, so the clamp opens too little.
+The 600 uA eye at tt (eye bench, nominal sample) lifted INP to 1.16 V on
+the ones, 0.64 V of reverse bias against 0.8 V, and at the hot low-passive
+slow crossing INP reached the supply. The gate line of the passive clamps
+was a node of 0.25 uA, and INP pulled it up through the clamps' gate
+capacitance as it rose.
 
 2. Cause
 ========
@@ -35,7 +36,8 @@ decade for every 0.1 V there.
 The duty is split. While DONE is low, an amplifier holds INP at the
 follower's level with an NMOS of its own, which takes the whole ones
 current of the brightest light (reverse bias 1.05 V at slow_hot, 1.29 V at
-tt). Once DONE rises the amplifier is off. A 60 um low-threshold clamp that
-leaks about 0.9 uA takes the ones of an overload. Its gate line still has
-to be held against INP (the reverse-bias row of the eye stays open in
-``signoff/pending``).
+tt). Once DONE rises the amplifier is off. Two 120 um low-threshold clamps
+on a gate line held by 2 pF take the ones of an overload. The lowest
+reverse bias of the 600 uA eye is then 0.58 V at slow_hot and 0.57 V at
+the crossing, because the clipped chain moves the loop's balance (design
+review V4), and the row stays open in ``signoff/pending``.

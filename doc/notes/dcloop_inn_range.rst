@@ -17,6 +17,9 @@ The INN sink mirrors the rest of the crossover reference, and with a
 3. Fix
 ======
 
-The reference is 0.5 uA and the diode is four times longer, a ratio of
-about 200, so the sink takes up to 100 uA. The light bench then read
--0.88 mV at tt and 1.13 mV at slow_cold, worst of the four operating points.
+The diode is ten times longer and mirrors about 400 times, so the sink
+takes up to about 100 uA. The reference is 0.25 uA and a long device,
+because the INN sink's ripple is the reference's relative ripple times the
+sink's whole range (a 1 uA reference on a short device took the dark supply
+gain at slow_hot from -33.6 to -27.2 dB). The light bench then read 2.8 to
+3.2 mV at fast_cold, worst of the four operating points over two samples.

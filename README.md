@@ -282,22 +282,33 @@ A DC loop (`spice/dcloop.spice`) removes the average photocurrent of the
 and reports it at the port RSSI, a tenth of the INP sink's current sourced
 into an external resistor (10 kOhm on the benches). One integrator of
 OUTP - OUTN (a low-threshold PMOS pair in weak inversion on 10 pF to VSS)
-drives an NMOS sink on INP, and through a starved twin of that sink a sink
-of up to 100 uA on INN, so only one of them conducts. While DONE is low the
-integrator is off, its node is held where the INP sink carries about
-0.5 uA, and an amplifier holds INP with its own NMOS against the ones of the
-brightest light. Passive low-threshold clamps take the ones of an overload.
-The RSSI reads the light only after a search in the dark; a host requests a
-new search with RST_N. The model covers the dark mode only.
+drives a degenerated low-threshold NMOS sink on INP, and through a starved
+twin of that sink a sink of up to about 100 uA on INN, so only one of them
+conducts. While DONE is low the integrator is off, a limited charge holds
+its node where the INP sink carries about 0.5 uA, and an amplifier holds
+INP with its own NMOS against the ones of the brightest light. Passive
+low-threshold clamps, whose gate line is held by 2 pF, take the ones of an
+overload. Clamps were chosen over a gain step, and the design review
+(`doc/design_review.rst`, section 5) records why the brightest eye still
+clips. The RSSI reads the light only after a search in the dark, and a host
+requests a new search with RST_N. The model covers the dark mode only.
 
-At tt (schematic dcloop, tia_input and postamp extracted, `signoff sim`
-runs on the nominal sample) the loop holds the offset within 1 mV from 0 to
-600 uA, the RSSI lies within 0.3 dB of the light from 20 to 600 uA, the
-600 uA eye opens 1081 mV and 0.91 UI about a zero threshold, the low corner
-is 555 kHz at 600 uA with +45 degrees of phase, and a 10 % light step
-settles within 2.5 us. Rows still open are listed in `signoff/pending`:
-the peaking near the low corner, the low corner at fast_cold, the supply
-gain under 600 uA, the reverse bias on the ones of the 600 uA eye, the
-input stage's own bandwidth with the loop's devices on its inputs, the link
-run with light at power-up, and the light sections of this table and of
-the datasheet.
+The figures below come from schematic dcloop runs with tia_input and
+postamp extracted (`signoff sim`, nominal sample unless a sample count is
+given), not from a whole CI run of this netlist.
+
+| Figure                                             | Value                | Corner            |
+|----------------------------------------------------|----------------------|-------------------|
+| Offset after calibration, link, 5 samples          | 1.1 to 9.2 mV        | slow_cold         |
+| Offset after calibration, link, 3 samples          | 2.0 to 13.4 mV       | fast_cold         |
+| Offset with 0 to 600 uA of light, 3 samples        | 3.9 to 5.8 mV        | slow_hot          |
+| Low corner at 600 uA, and peaking                  | 745 kHz, 0.68 dB     | fast_cold         |
+| Settling after a 10 % light step                   | 2.6 us               | slow_cold         |
+| Photodiode reverse bias, DONE low, 1.1 mA          | 0.98 V               | slow_hot          |
+| 600 uA eye about zero                              | 1081 mV, 0.91 UI     | tt (earlier netlist) |
+
+The rows still open are listed in `signoff/pending` with their figures.
+An earlier whole `.ci/run` of commit 8537c7b on 8 cores took 55 min and
+188 core-minutes of user time, above the 150 budget, and ended in
+SIGNOFF FAIL; the hold, the clamp amplifier and the comparator read of the
+search have changed since.
