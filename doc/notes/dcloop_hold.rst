@@ -29,10 +29,11 @@ a limited current.
 3. Fix
 ======
 
-A fifth-size copy of the INP sink is starved by 0.1 uA, and that node
-switches a charge of at most 20 uA against a 5 uA discharge. The hold
+A copy of 0.6 of the INP sink is starved by 0.3 uA, and that node
+switches a charge of at most 80 uA against a 5 uA discharge (40 uA left the
+search at slow_cold with the hold still charging). The hold
 then sets the INP sink near 0.5 uA at every corner and the twin at twice
 its reference, so the INN sink is off. The integrator is off while DONE is
 low. The clamp amplifier's INP side is four times wider, so it trips some
-45 mV above vf. The link bench at fast_cold then read 0.08 to 4.0 mV over
-five samples (before the last resizing of the sinks).
+45 mV above vf. The link bench then read 1.1 to 9.2 mV at slow_cold over five samples and
+2.0 to 13.4 mV at fast_cold over three.

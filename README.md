@@ -308,7 +308,8 @@ given), not from a whole CI run of this netlist.
 | 600 uA eye about zero                              | 1081 mV, 0.91 UI     | tt (earlier netlist) |
 
 The rows still open are listed in `signoff/pending` with their figures.
-An earlier whole `.ci/run` of commit 8537c7b on 8 cores took 55 min and
-188 core-minutes of user time, above the 150 budget, and ended in
-SIGNOFF FAIL; the hold, the clamp amplifier and the comparator read of the
-search have changed since.
+A whole `.ci/run` of commit 9a42bec on 8 cores took 55 min and 188
+core-minutes of user time, above the 150 budget, and ended in SIGNOFF
+FAIL. The netlist has changed since, and the comparator read of the search
+is now 6 s shorter a trim; a whole run of the present commit has not
+ended yet.
