@@ -310,6 +310,8 @@ given), not from a whole CI run of this netlist.
 The rows still open are listed in `signoff/pending` with their figures.
 A whole `.ci/run` of commit 9a42bec on 8 cores took 55 min and 188
 core-minutes of user time, above the 150 budget, and ended in SIGNOFF
-FAIL. The netlist has changed since, and the comparator read of the search
+FAIL. A whole run of commit 8537c7b took 57 min and 204 core-minutes and
+also ended in SIGNOFF FAIL, with two planted faults not caught. The
+netlist has changed since, and the comparator read of the search
 is now 6 s shorter a trim; a whole run of the present commit has not
-ended yet.
+been made.
