@@ -282,7 +282,10 @@ def low_corner(freq, real, imag, reference=100e6, peak_below=10e6):
     Returns the highest frequency below the reference at which the
     magnitude falls 3 dB under its value at the reference, the phase there
     in degrees, and the largest rise above the reference value below
-    peak_below in dB (zero when there is none).
+    peak_below in dB (zero when there is none). A response that stays
+    within 3 dB down to the lowest frequency has its corner below the sweep.
+    That frequency is then returned as the corner's bound, with the phase
+    read there, so a loop that takes nothing out still gives its phase.
     """
     freq, real = _check_axis(freq, real, "low_corner")
     _, imag = _check_axis(freq, imag, "low_corner")
@@ -300,7 +303,7 @@ def low_corner(freq, real, imag, reference=100e6, peak_below=10e6):
             corner = math.exp(low + fraction * (high - low))
             break
     if corner is None:
-        raise MeasureError("low_corner: the response never falls 3 dB below the reference")
+        corner = float(freq[0])
     at_corner = complex(np.interp(math.log(corner), np.log(freq), real),
                         np.interp(math.log(corner), np.log(freq), imag))
     inside = freq <= peak_below

@@ -260,6 +260,25 @@ def dac_step_v(p):
     return float((p["dac_search_v"][0] - p["dac_search_v"][-1]) / (CODES - 1))
 
 
+def dac_bit_errors(levels):
+    """Step of each bit against its binary weight, as fractions. A bit's step
+    is its mean over the 32 code pairs that differ in that bit alone, and the
+    weight is 2^k times the least-squares step of the whole table."""
+    levels = np.asarray(levels, dtype=float)
+    if levels.shape != (CODES,) or not np.all(np.isfinite(levels)):
+        raise ModelError("the DAC table must hold a finite level for every code")
+    codes = np.arange(CODES)
+    unit = np.polyfit(codes, levels, 1)[0]
+    if unit == 0:
+        raise ModelError("the DAC table does not move with the code")
+    errors = []
+    for bit in range(BITS):
+        low = codes[(codes >> bit) & 1 == 0]
+        step = np.mean(levels[low + (1 << bit)] - levels[low])
+        errors.append(step / ((1 << bit) * unit) - 1)
+    return np.array(errors)
+
+
 def dac_range_v(p):
     """Offsets at mid-code, DONE low, that codes 0 and 63 bring to zero
     once DONE is high."""

@@ -227,6 +227,8 @@ def figures(p, raw, seed):
     for percent in (50, 95, 99):
         emit(f"cal_residual_p{percent}_mv", 1e3 * np.percentile(residuals, percent))
     emit("dac_step_mv", 1e3 * model.dac_step_v(p))
+    errors = np.concatenate([model.dac_bit_errors(p["dac_search_v"]), model.dac_bit_errors(p["dac_done_v"])])
+    emit("dac_bit_error_pct", 100 * np.max(np.abs(errors)))
     emit("comparator_offset_mv", 1e3 * abs(p["comparator_offset_v"]))
     emit("comparator_noise_mv", 1e3 * p["comparator_noise_v"])
 

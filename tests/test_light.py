@@ -89,10 +89,21 @@ def test_low_corner_sees_a_peak():
     assert peaking == pytest.approx(20 * math.log10(1 / (0.5 * math.sqrt(1 - 0.0625))), abs=0.05)
 
 
-def test_low_corner_without_a_corner_fails():
+@pytest.mark.parametrize("lag", [0.0, 30.0])
+def test_flat_response_gives_the_phase_at_its_lowest_frequency(lag):
+    # a loop that takes nothing out, as when its sense is reversed and it rails
+    freq = np.logspace(3, 8, 50)
+    response = np.full(freq.size, 5.0 * np.exp(-1j * np.radians(lag)))
+    corner, phase, peaking = measure.low_corner(freq, response.real, response.imag)
+    assert corner == freq[0]
+    assert phase == pytest.approx(-lag, abs=1e-9)
+    assert peaking == pytest.approx(0.0, abs=1e-9)
+
+
+def test_low_corner_of_garbled_input_fails():
     freq = np.logspace(3, 8, 50)
     with pytest.raises(measure.MeasureError):
-        measure.low_corner(freq, np.full(freq.size, 5.0), np.zeros(freq.size))
+        measure.low_corner(freq, np.full(freq.size - 1, 5.0), np.zeros(freq.size))
 
 
 # ----------------------------------------------------------------------------

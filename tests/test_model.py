@@ -127,6 +127,31 @@ def test_missing_dac_cells_raise_the_worst_residual():
     assert worst > 3 * STEP_V
 
 
+def test_linear_dac_has_binary_weights():
+    errors = model.dac_bit_errors(parameters()["dac_search_v"])
+    assert np.max(np.abs(errors)) < 1e-9
+
+
+@pytest.mark.parametrize("bit", [1, 4])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_half_cells_of_one_bit_show_in_its_weight(bit, sign):
+    codes = np.arange(model.CODES)
+    units = codes - (1 << (bit - 1)) * ((codes >> bit) & 1)
+    errors = model.dac_bit_errors(sign * STEP_V * units)
+    # the bit steps half its weight, on a unit that the short bit lowers
+    unit = np.polyfit(codes, units, 1)[0]
+    assert errors[bit] == pytest.approx(0.5 / unit - 1, rel=1e-9)
+    assert errors[bit] < -0.3
+    assert np.argmax(np.abs(errors)) == bit
+
+
+def test_dac_table_that_is_short_or_flat_fails():
+    with pytest.raises(model.ModelError):
+        model.dac_bit_errors(np.zeros(model.CODES - 1))
+    with pytest.raises(model.ModelError):
+        model.dac_bit_errors(np.zeros(model.CODES))
+
+
 def test_noise_draws_repeat_with_the_seed():
     p = parameters(comparator_noise_v=2e-3)
     first = model.calibration_residuals(p, 1000, seed=7)
