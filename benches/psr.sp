@@ -60,6 +60,8 @@ foreach light 0 6u 11u 20u 50u 150u 300u 600u
     show m : vds vdsat id > margin_150.txt
   end
   if $light = 600u
+    let power = -1000 * v(VDD) * i(vdd)
+    echo "power_light_mw = $&power"
     show m : vds vdsat id > margin_600.txt
     ac dec 40 1e6 2e8
     let gain = mag(v(OUTP) - v(OUTN))

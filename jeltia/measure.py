@@ -151,6 +151,31 @@ def window_mean(time, value, start, stop):
     return float(np.mean(np.interp(grid, time, value)))
 
 
+def changes(time, value, level, start, stop):
+    """Rising and falling crossings of level from start to stop. A value that
+    touches the level and turns back is no change."""
+    time, value = _check_axis(time, value, "changes")
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"changes: {start:g} to {stop:g} s is not inside the run")
+    inside = (time >= start) & (time <= stop)
+    above = value[inside] > level
+    steps = np.diff(above.astype(int))
+    return int(np.sum(steps > 0)), int(np.sum(steps < 0))
+
+
+def spread_db(time, value, start, stop, period):
+    """Largest ratio in dB between the means of the periods that fit between
+    start and stop, counted back from stop."""
+    time, value = _check_axis(time, value, "spread_db")
+    count = int((stop - start) / period + 1e-9)
+    if count < 2:
+        raise MeasureError("spread_db: fewer than two periods in the window")
+    means = [window_mean(time, value, stop - (k + 1) * period, stop - k * period) for k in range(count)]
+    if min(means) <= 0:
+        raise MeasureError("spread_db: a mean is zero or negative")
+    return 10 * math.log10(max(means) / min(means))
+
+
 def overshoot_pct(time, value, step_time, settle_from):
     """Overshoot of a step response in percent of the step.
 

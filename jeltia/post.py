@@ -101,6 +101,30 @@ def post_lightstep(args):
     emit("settle_us", 1e6 * max(times))
 
 
+def post_hlstep(args):
+    vdd = float(os.environ.get("SIGNOFF_VDD", args.vdd))
+    time, (output, inputs, mode) = table(args, "hlstep", 3)
+    up, down = 0.2e-6, 7.2e-6
+    rises, falls = measure.changes(time, mode, vdd / 2, up, down)
+    late_rises, late_falls = measure.changes(time, mode, vdd / 2, down, time[-1])
+    emit("hl_rises_up", rises + falls)
+    emit("hl_falls_down", late_rises + late_falls)
+    emit("hl_wrong_changes", abs(rises - 1) + falls + late_rises + abs(late_falls - 1))
+    first = time < down
+    settle_up = measure.settling(time[first], output[first], up, 1e-3, 0.3e-6)
+    settle_down = measure.settling(time, output, down, 1e-3, 0.3e-6)
+    emit("settle_up_us", 1e6 * settle_up)
+    emit("settle_down_us", 1e6 * settle_down)
+    emit("settle_us", 1e6 * max(settle_up, settle_down))
+
+    time_acq, (output_acq, inputs_acq, mode_acq) = table(args, "acquire", 3)
+    emit("acquire_us", 1e6 * measure.settling(time_acq, output_acq, 0.2e-6, 1e-3, 0.3e-6))
+    emit("acquire_hl", float(mode_acq[-1] > vdd / 2))
+    emit("reverse_bias_step_v", vdd - float(np.max(inputs)))
+    emit("reverse_bias_acquire_v", vdd - float(np.max(inputs_acq)))
+    emit("reverse_bias_v", vdd - max(float(np.max(inputs)), float(np.max(inputs_acq))))
+
+
 def post_eye(args):
     vdd = float(os.environ.get("SIGNOFF_VDD", args.vdd))
     dc = {}
@@ -120,7 +144,13 @@ def post_eye(args):
         if name == "600u":
             if name not in dc:
                 raise measure.MeasureError("eye: no DC RSSI reading at 600 uA")
-            stop = start + args.bits * args.bit_ns * 1e-9
+            pattern = args.bits * args.bit_ns * 1e-9
+            hold = measure.spread_db(time, rssi, start - 1e-6, start, pattern)
+            emit("rssi_hold_db", hold)
+            if hold > RSSI_HOLD_DB:
+                raise measure.MeasureError(f"eye: the RSSI moved {hold:.3g} dB over the microsecond "
+                                           f"before the 600 uA eye, more than {RSSI_HOLD_DB} dB")
+            stop = start + pattern
             average = measure.window_mean(time, rssi, start, stop)
             emit("rssi_pattern_db", abs(10 * math.log10(average / dc[name])))
     emit("eye_opening_mv", 1e3 * min(openings))
@@ -129,6 +159,7 @@ def post_eye(args):
 
 
 RSSI_RATIO = 10
+RSSI_HOLD_DB = 0.1
 
 
 def rssi_error_db(rssi, light):
@@ -288,7 +319,7 @@ def _first_rise(time, value, threshold, name):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="jeltia.post")
     parser.add_argument("bench", choices=["ac", "noise", "psr", "plain", "step", "startup", "link", "ktc", "headroom",
-                                          "light", "lowcut", "lightstep", "eye"])
+                                          "light", "lowcut", "lightstep", "eye", "hlstep"])
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--step-ns", type=float, default=5.0)
     parser.add_argument("--nominal-ua", type=float, nargs="*", default=[])

@@ -154,3 +154,49 @@ def test_light_offset_is_the_worst_of_four(tmp_path, capsys):
     assert "offset_mv = 4.25" in capsys.readouterr().out
     (tmp_path / "light.txt").write_text("45u 45u -0.7\n45u 0 3.5\n600u 600u 0.9\n")
     assert post.main(["light", "--dir", str(tmp_path)]) == 1
+
+
+# ----------------------------------------------------------------------------
+# Mode changes and drift
+# ----------------------------------------------------------------------------
+
+def test_changes_counts_each_edge_once():
+    time = np.linspace(0, 10e-6, 1001)
+    value = np.where((time > 2e-6) & (time < 6e-6), 1.8, 0.0)
+    assert measure.changes(time, value, 0.9, 0, 10e-6) == (1, 1)
+    assert measure.changes(time, value, 0.9, 0, 4e-6) == (1, 0)
+    assert measure.changes(time, 1.8 - value, 0.9, 4e-6, 10e-6) == (1, 0)
+    assert measure.changes(time, 1.8 - value, 0.9, 0, 4e-6) == (0, 1)
+
+
+def test_changes_sees_a_bounce_as_three_edges():
+    time = np.linspace(0, 10e-6, 1001)
+    value = np.where((time > 2e-6) & (time < 3e-6) | (time > 4e-6), 1.8, 0.0)
+    assert measure.changes(time, value, 0.9, 0, 10e-6) == (2, 1)
+
+
+def test_changes_outside_the_run_fails():
+    time = np.linspace(0, 1e-6, 11)
+    with pytest.raises(measure.MeasureError):
+        measure.changes(time, time, 0.5, 0, 2e-6)
+
+
+def test_spread_of_a_drifting_reading():
+    time = np.linspace(0, 2e-6, 20001)
+    value = 100e-6 * (1 + 0.1 * time / 2e-6)
+    spread = measure.spread_db(time, value, 1e-6, 2e-6, 0.1e-6)
+    expected = 10 * math.log10(1.0975 / 1.0525)
+    assert spread == pytest.approx(expected, rel=0.01)
+    assert measure.spread_db(time, value[::-1].copy(), 1e-6, 2e-6, 0.1e-6) == pytest.approx(
+        10 * math.log10(1.0475 / 1.0025), rel=0.01)
+
+
+def test_spread_of_a_steady_reading_is_zero():
+    time = np.linspace(0, 2e-6, 2001)
+    assert measure.spread_db(time, np.full(time.size, 5e-5), 1e-6, 2e-6, 0.1e-6) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_spread_of_a_window_shorter_than_two_periods_fails():
+    time = np.linspace(0, 2e-6, 2001)
+    with pytest.raises(measure.MeasureError):
+        measure.spread_db(time, np.full(time.size, 5e-5), 1.9e-6, 2e-6, 0.1e-6)
