@@ -36,11 +36,12 @@ xci3     vint     VSS      sky130_fd_pr__cap_mim_m3_1       w=35 l=35
 * Slew boost
 * ----------------------------------------------------------------------------
 * A second pair splits four units of nbp, and each side's excess over three
-* units, which flows only once |OUTP - OUTN| passes about 50 mV, is
+* units, which flows only once |OUTP - OUTN| passes about 60 mV, is
 * mirrored four times into vint. Inside that band both output mirrors are
 * off, so the boost adds neither gm nor offset to the loop and the low
 * corner stays put. Ratios are whole fingers, because a narrow PMOS keeps
-* no W ratio.
+* no W ratio. Names of the boost and of the HL detector begin with xh, so
+* the headroom measure leaves out their comparison nodes with the hold.
 xhbt     bsrc     nbp      VDD      VDD  sky130_fd_pr__pfet_01v8  l=2     w=4     nf=4   ad=0.58  as=0.87  pd=5.16  ps=7.74   $ four 1 um units, about 4 uA
 xhbe     btail    doneb    bsrc     VDD  sky130_fd_pr__pfet_01v8  l=0.15  w=0.84  nf=1   ad=0.24  as=0.24  pd=2.26  ps=2.26   $ off while DONE is low
 xhba     bdown    OUTP     btail    VDD  sky130_fd_pr__pfet_01v8_lvt  l=0.5   w=20    nf=4   ad=2.9   as=3.6   pd=23.2  ps=28.8   $ weak inversion for a sharp split
@@ -105,8 +106,8 @@ xrsr7    rsd7     rsd8     VSS      sky130_fd_pr__res_high_po_5p73   l=1.76
 xrsr8    rsd8     rsd9     VSS      sky130_fd_pr__res_high_po_5p73   l=1.76
 xrsr9    rsd9     VSS      VSS      sky130_fd_pr__res_high_po_5p73   l=1.76
 xrc      rssim    rgate    rscopy   VSS  sky130_fd_pr__nfet_01v8_lvt  l=0.5   w=40    nf=8   ad=5.8   as=6.5   pd=46.4  ps=52.2   $ wide, so rgate stays low at 60 uA
-xrd      rssim    rssim    VDD      VDD  sky130_fd_pr__pfet_01v8  l=1     w=80    nf=16  ad=11.6  as=12.3  pd=92.6  ps=98.4   $ wide, so the cascode keeps 0.2 V at 60 uA; 1 % current mismatch
-xro      RSSI     rssim    VDD      VDD  sky130_fd_pr__pfet_01v8  l=1     w=80    nf=16  ad=11.6  as=12.3  pd=92.6  ps=98.4
+xrd      rssim    rssim    VDD      VDD  sky130_fd_pr__pfet_01v8_lvt  l=4     w=80    nf=16  ad=11.6  as=12.3  pd=92.6  ps=98.4   $ low threshold leaves the cascode 0.3 V at 60 uA and slow_cold; long against DIBL in weak inversion
+xro      RSSI     rssim    VDD      VDD  sky130_fd_pr__pfet_01v8_lvt  l=4     w=80    nf=16  ad=11.6  as=12.3  pd=92.6  ps=98.4
 
 * The amplifier holds the copy's drain at V(INP) through the cascode xrc.
 * Its INP gate is small, because a wide PMOS gate on INP couples the
@@ -129,7 +130,7 @@ xrfs     rgate    nbp      VDD      VDD  sky130_fd_pr__pfet_01v8  l=2     w=2   
 * together, so VGS is the unit's), so the thresholds track the CG current.
 * While HL is low, xhmx adds to xhmr and sets the set point near 13 units
 * of the INP sink; HL clears near 8 units.
-xhmc     hlsense  rssim    VDD      VDD  sky130_fd_pr__pfet_01v8  l=1     w=40    nf=8   ad=5.8   as=6.5   pd=46.4  ps=52.2   $ half of xro
+xhmc     hlsense  rssim    VDD      VDD  sky130_fd_pr__pfet_01v8_lvt  l=4     w=40    nf=8   ad=5.8   as=6.5   pd=46.4  ps=52.2   $ half of xro
 xhmr     hlsense  VBN_TIA  hclr     VSS  sky130_fd_pr__nfet_01v8  l=0.5   w=1.64  nf=1   ad=0.48  as=0.48  pd=3.9   ps=3.9    $ 0.41 of a unit
 xhmrr    hclr     VSS      VSS      sky130_fd_pr__res_high_po  w=0.35  l=22.7
 xhmx     hextra   VBN_TIA  hset     VSS  sky130_fd_pr__nfet_01v8  l=0.5   w=1     nf=1   ad=0.29  as=0.29  pd=2.58  ps=2.58   $ 0.25 of a unit

@@ -38,9 +38,13 @@ the copy's drain follows V(INP) within about 15 mV. The follower lifts the
 amplifier's output by one PMOS VSG, because the cascode's gate sits 0.35 to
 0.65 V above INP and the pair's own output cannot reach it.
 
-The PMOS mirror xrd/xro is a regular device. An lvt mirror sat in deep
-weak inversion at the low currents, and its drain dependence raised the
-ratio to 1.2 at 150 uA and 2 at 2 uA of sink current.
+The PMOS mirror xrd/xro is an lvt device, 80 um wide and 4 um long. A
+regular device left the cascode no room at 600 uA and slow_cold (VDS of
+3 mV), because its VSG at 60 uA put rssim at INP. A short lvt device sat
+in deep weak inversion at the low currents, and its drain dependence raised
+the ratio to 2 at 0.2 uA of sink current (l = 1). The 4 um length keeps
+that error near 7 % at 28 uA and 3 % at 137 uA of sink current (unit deck,
+tt), which is the price of the headroom.
 
 3. High-light detector
 ======================
