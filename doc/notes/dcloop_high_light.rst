@@ -110,12 +110,38 @@ rises.
 6. Results
 ==========
 
-The tt figures of the schematic dcloop in the whole core are given in the
-following table (nominal sample, tia_input and postamp extracted).
+The figures of the schematic dcloop in the whole core are given in the
+following table (nominal sample, tia_input and postamp extracted, tt unless
+a corner is named). The acquisition and the step across the HL thresholds
+come from throw-away decks built like the lightstep bench.
 
-================================================  ==========  ==========
-Figure                                            Limit       tt
-================================================  ==========  ==========
-Acquisition after DONE with 600 uA, to 1 mV       10 us       1.85 us
-Lowest reverse bias during that acquisition       0.8 V       1.24 V
-================================================  ==========  ==========
+=================================================  ==========  ==========
+Figure                                             Limit       Value
+=================================================  ==========  ==========
+Bandwidth (746 MHz with the clamps)                600 MHz     793 MHz
+Supply gain, dark                                  -25 dB      -37.1 dB
+Saturation margin, dark                            100 mV      153 mV
+Saturation margin under light                      100 mV      153 mV
+Saturation margin under light, slow_cold           100 mV      158 mV
+Light offset                                       15 mV       2.1 mV
+Offset after a search under light                  15 mV       2.6 mV
+Reverse bias, DONE low, 1.1 mA                     0.8 V       1.24 V
+RSSI error, 20 to 600 uA                           1 dB        0.45 dB
+RSSI error at 6 uA                                 1.5 dB      0.95 dB
+Low corner, 600 uA                                 1000 kHz    397 kHz
+Peaking                                            1 dB        0.67 dB
+Phase at the low corner                            20 deg      45.5 deg
+Light step, 10 % at 150 and 600 uA                 5 us        2.2 us
+Link offset after calibration                      15 mV       0.09 mV
+Link eye height                                    20 mV       72.9 mV
+Acquisition after DONE with 600 uA, to 1 mV        10 us       1.85 us
+Lowest reverse bias during that acquisition        0.8 V       1.24 V
+Step 100 to 400 uA, settling to 1 mV               5 us        1.9 us
+Step 400 to 100 uA, settling to 1 mV               5 us        4.0 us
+HL changes in each of those steps                  1           1
+=================================================  ==========  ==========
+
+On the step from 100 to 400 uA, with a 10 ns edge, INP rises to 1.08 V for
+about 25 ns (0.72 V of reverse bias) before the hold amplifier catches it.
+The supply gain with 600 uA of light is still -20.4 dB, because the INP
+sink's output conductance is not balanced on INN.
