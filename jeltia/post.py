@@ -276,12 +276,12 @@ def post_ktc(args):
 BIASED_PREFIXES = ("m.xdut.xtia.", "m.xdut.xpa.", "m.xdut.xbuf.", "m.xdut.xbias.",
                    "m.xdut.xdac.xsrc", "m.xdut.xdac.xdiode", "m.xdut.xdc.")
 # in dcloop: the twin that the INP side starves, the diode it starves, the
-# hold devices, the integrator's enable switch, the clamp amplifier that is
-# off once DONE is high, and the clamps' reference diode, which sits in weak
-# inversion with its drain on its gate
+# integrator's enable switch, and under the prefix xh the hold devices (off
+# once DONE is high), the slew boost (its mirrors idle off inside its band)
+# and the high-light detector's comparison node and logic; xq is the input
+# hold amplifier, whose output rests low
 UNBIASED_PREFIXES = ("m.xdut.xbias.xmps", "m.xdut.xbias.xmns", "m.xdut.xdc.xc.",
-                     "m.xdut.xdc.xdn", "m.xdut.xdc.xh", "m.xdut.xdc.xq", "m.xdut.xdc.xte",
-                     "m.xdut.xdc.xcr")
+                     "m.xdut.xdc.xdn", "m.xdut.xdc.xh", "m.xdut.xdc.xq", "m.xdut.xdc.xte")
 
 
 def smallest_margin(path):
