@@ -29,7 +29,7 @@ cw_vbnbuf VBN_BUF VSS 20f
 .subckt jeltia_core VDD VSS INP INN OUTP OUTN D0 D1 D2 D3 D4 D5 DONE STROBE DECISION RSSI
 
 xbias VDD VSS VBN_TIA VBCG VBN_PA VBN_BUF IDAC bias
-xtia  VDD VSS INP INN OUTP1 OUTN1 VBN_TIA VBCG HL tia_input
+xtia  VDD VSS INP INN OUTP1 OUTN1 VBN_TIA VBCG VSS tia_input  $ HL held low until dcloop drives it
 xpa   VDD VSS OUTP1 OUTN1 PAP PAN VBN_PA postamp
 xbuf  VDD VSS PAP PAN OUTP OUTN VBN_BUF buffer
 xdac  VDD VSS D0 D1 D2 D3 D4 D5 DONE INP INN IDAC dac
