@@ -111,8 +111,6 @@ xcs      vcl      vcsn     VSS      VSS  sky130_fd_pr__nfet_01v8  l=2     w=4   
 xcsd     vcsn     vcsn     VSS      VSS  sky130_fd_pr__nfet_01v8  l=2     w=4     nf=1   ad=1.16  as=1.16  pd=8.58  ps=8.58
 xcsp     vcsn     nbp      VDD      VDD  sky130_fd_pr__pfet_01v8  l=4     w=0.42  nf=1   ad=0.12  as=0.12  pd=1.42  ps=1.42   $ about 0.25 uA
 xccl     vcl      VSS      sky130_fd_pr__cap_mim_m3_1       w=32 l=32
-xclp     VSS      vcl      INP      INP  sky130_fd_pr__pfet_01v8_lvt  l=0.35  w=120   nf=24  ad=17.4  as=18.1  pd=139   ps=145
-xcln     VSS      vcl      INN      INN  sky130_fd_pr__pfet_01v8_lvt  l=0.35  w=120   nf=24  ad=17.4  as=18.1  pd=139   ps=145
 
 * While DONE is low an amplifier holds INP some 45 mV above vf with its own
 * NMOS, so the whole ones current of the brightest light finds a path
