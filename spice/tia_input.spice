@@ -39,8 +39,8 @@ xrdn VDD OUTN1 VSS sky130_fd_pr__res_high_po w=1.41 l=4.5
 * RD drops in LL, which makes the gain step about -9 dB.
 xswp twinp HLB VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xswn twinn HLB VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-xrtp twinp OUTP1 VSS sky130_fd_pr__res_high_po w=5.73 l=0.5
-xrtn twinn OUTN1 VSS sky130_fd_pr__res_high_po w=5.73 l=0.5
+xrtp twinp OUTP1 VSS sky130_fd_pr__res_high_po w=5.73 l=0.6
+xrtn twinn OUTN1 VSS sky130_fd_pr__res_high_po w=5.73 l=0.6
 
 * ----------------------------------------------------------------------------
 * Degenerated sinks
@@ -78,14 +78,14 @@ xrsr srcr VSS VSS sky130_fd_pr__res_high_po w=0.35 l=9.3
 * times, because the denser CG device has the steeper VGS, so INP holds
 * within a few mV.
 xrep  VBCG VBCG  srep VSS sky130_fd_pr__nfet_01v8_lvt l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrepl VBCG gatell srep VSS sky130_fd_pr__nfet_01v8_lvt l=0.15 w=3 nf=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrepl VBCG gatell srep VSS sky130_fd_pr__nfet_01v8_lvt l=0.15 w=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xrrep srep VSS VSS sky130_fd_pr__res_high_po w=1.41 l=100
 
 * ----------------------------------------------------------------------------
 * Mode switches
 * ----------------------------------------------------------------------------
 xinvn HLB HL VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xinvp HLB HL VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xinvp HLB HL VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * HL sink gates, on VBN in HL and on VSS in LL
 xghn gatehl HL  VBN VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
