@@ -26,7 +26,6 @@ draw tia_cg    sky130_fd_pr__nfet_01v8_lvt     {w 4    l 0.15 nf 2}
 draw tia_sink  sky130_fd_pr__nfet_01v8         {w 4    l 0.5  nf 4}
 draw tia_sref  sky130_fd_pr__nfet_01v8         {w 4    l 0.5  nf 1}
 draw tia_rep   sky130_fd_pr__nfet_01v8_lvt     {w 1    l 0.15 nf 1}
-draw tia_repl  sky130_fd_pr__nfet_01v8_lvt     {w 3    l 0.15 nf 1}
 draw tia_cc    sky130_fd_pr__cap_mim_m3_1      {w 15.8 l 15.8}
 draw tia_rg    sky130_fd_pr__res_high_po_0p35  {l 40}
 draw tia_rd    sky130_fd_pr__res_high_po_1p41  {l 4.5  nx 4}

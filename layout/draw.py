@@ -342,18 +342,21 @@ def tia_input():
     # gate-bias replica on the left, above its resistor: the diode part and,
     # beside it, the part switched off in HL; sources left, drains right
     rep_x, rep_y = -18.9, 2.3
-    repl_x = rep_x + 2.6
+    repl_xs = [rep_x + 2.6 + 1.58 * k for k in range(3)]
+    repl_x = repl_xs[0]
     block.place("tia_rep", rep_x, rep_y)
-    block.place("tia_repl", repl_x, rep_y + 0.6)
     block.rect(MET1, rep_x + 0.105, rep_y + 0.4, rep_x + 0.335, rep_y + 0.89)
-
-    # the lone contact pads are under the met1 minimum area
-    block.rect(MET1, rep_x - 0.145, rep_y - 0.99, rep_x + 0.145, rep_y - 0.66)
-    block.rect(MET1, repl_x - 0.145, rep_y - 1.39, repl_x + 0.145, rep_y - 1.06)
-    for x in (rep_x, repl_x):
+    for x in [rep_x] + repl_xs:
+        if x != rep_x:
+            block.place("tia_rep", x, rep_y)
+            block.rect(MET1, x - 0.145, rep_y + 0.66, x + 0.145, rep_y + 1.45)
         block.via1(x - 0.22, rep_y - 0.25)
         block.via1(x + 0.22, rep_y + 0.25)
-    block.hline(MET2, rep_x - 0.38, repl_x - 0.06, rep_y - 0.25, 0.32)
+
+        # the lone contact pads are under the met1 minimum area
+        block.rect(MET1, x - 0.145, rep_y - 0.99, x + 0.145, rep_y - 0.66)
+    block.rect(MET1, repl_xs[0] - 0.145, rep_y + 1.22, repl_xs[-1] + 0.145, rep_y + 1.45)
+    block.hline(MET2, rep_x - 0.38, repl_xs[-1] - 0.06, rep_y - 0.25, 0.32)
 
     # its resistor, both ends at the bottom: srep up the left, VSS on the rail
     rrep_y = -15.0
@@ -379,7 +382,7 @@ def tia_input():
         block.via1(x, rg_y - 21.0)
         block.vline(MET2, x, rail, rg_y - 21.0, 0.32)
     block.hline(MET2, -rg_x, rg_x, rail, 0.32)
-    block.hline(MET2, -rg_x, repl_x + 0.38, rep_y + 0.25, 0.32)
+    block.hline(MET2, -rg_x, repl_xs[-1] + 0.38, rep_y + 0.25, 0.32)
     block.vline(MET2, -rg_x, rail, rep_y + 0.25, 0.32)
     block.label("VBCG", MET2, 0, rail)
 
@@ -485,7 +488,7 @@ def tia_input():
     gatell_y = 5.4
     block.route("gatell", MET4, [(exits["gatell"], tracks["gatell"]), (exits["gatell"], gatell_y),
                                  (repl_x, gatell_y)], 0.4)
-    block.vline(MET1, repl_x, rep_y + 2.26, gatell_y, 0.23)
+    block.vline(MET1, repl_x, rep_y + 1.22, gatell_y, 0.23)
     block.stack(repl_x, gatell_y, 4)
 
     # VDD from the left edge onto the top bus

@@ -78,7 +78,7 @@ xrsr srcr VSS VSS sky130_fd_pr__res_high_po w=0.35 l=9.3
 * times, because the denser CG device has the steeper VGS, so INP holds
 * within a few mV.
 xrep  VBCG VBCG  srep VSS sky130_fd_pr__nfet_01v8_lvt l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrepl VBCG gatell srep VSS sky130_fd_pr__nfet_01v8_lvt l=0.15 w=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xrepl VBCG gatell srep VSS sky130_fd_pr__nfet_01v8_lvt l=0.15 w=3 nf=3 ad=0.87 as=0.87 pd=7.74 ps=7.74
 xrrep srep VSS VSS sky130_fd_pr__res_high_po w=1.41 l=100
 
 * ----------------------------------------------------------------------------
