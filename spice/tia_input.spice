@@ -52,10 +52,10 @@ xsnn INN VBN srcn VSS sky130_fd_pr__nfet_01v8 l=0.5 w=64 nf=16 ad=9.3 as=9.9 pd=
 xrsp srcp VSS VSS sky130_fd_pr__res_high_po w=2.85 l=4.2
 xrsn srcn VSS VSS sky130_fd_pr__res_high_po w=2.85 l=4.2
 
-* HL sinks, gates switched and no device in series. L = 0.25 gives the
-* current of 32 units of the reference on 80 um, which halves the drain and
-* overlap capacitance left on INP in LL; each CG device then carries
-* 0.596 mA at slow_cold in HL.
+* HL sinks, gates switched and no device in series. L = 0.25 gives about
+* 1.8 times the sink current on 80 um, a little over half the drain and
+* overlap capacitance of the same current at L = 0.5, which stays on INP in
+* LL. Each CG device carries 0.596 mA at slow_cold in HL.
 xshp INP gatehl srchp VSS sky130_fd_pr__nfet_01v8 l=0.25 w=80 nf=16 ad=11.6 as=12.3 pd=89 ps=94
 xshn INN gatehl srchn VSS sky130_fd_pr__nfet_01v8 l=0.25 w=80 nf=16 ad=11.6 as=12.3 pd=89 ps=94
 xrshp0 srchp VSS VSS sky130_fd_pr__res_high_po w=2.85 l=4.2
@@ -72,11 +72,11 @@ xrsr srcr VSS VSS sky130_fd_pr__res_high_po w=0.35 l=9.3
 * ----------------------------------------------------------------------------
 * an eighth of a CG device at a sixteenth of its current, wide enough that
 * its mismatch moves INP by less than 10 mV; the resistor places its source,
-* and so INP, where the sinks and the VBCG source both keep 100 mV at every
+* and so INP, where in LL the sinks and the VBCG source both keep 100 mV at every
 * corner over the samples. It is split one to three. In HL the larger part
 * is off and the replica density rises fourfold against a CG current up 3.2
-* times, because the denser CG device has the steeper VGS, so INP holds
-* within a few mV.
+* times, because the denser CG device has the steeper VGS. INP then moves
+* by 15 mV at most between the modes.
 xrep  VBCG VBCG  srep VSS sky130_fd_pr__nfet_01v8_lvt l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrepl VBCG gatell srep VSS sky130_fd_pr__nfet_01v8_lvt l=0.15 w=3 nf=3 ad=0.87 as=0.87 pd=7.74 ps=7.74
 xrrep srep VSS VSS sky130_fd_pr__res_high_po w=1.41 l=100
