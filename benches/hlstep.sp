@@ -43,6 +43,7 @@ alter vd3 dc = 0
 alter vd2 dc = 0
 alter vd1 dc = 0
 alter vd0 dc = 0
+save all
 .endc
 
 .include $ROOT/benches/search.inc
@@ -50,8 +51,7 @@ alter vd0 dc = 0
 .control
 save v(OUTP) v(OUTN) v(INP) v(xdut.HL)
 alter vdone dc = 0
-let level = v(VDD)
-alter @vdone[pwl] = [ 0 0 200n 0 201n $&level ]
+alter @vdone[pwl] = [ 0 0 200n 0 201n $supply ]
 tran 5n 12.2u 0 5n
 let out = v(OUTP) - v(OUTN)
 let input = v(INP)

@@ -46,7 +46,8 @@ def read_table(path, columns):
 
 def read_show(path, fields):
     """Read the table that ngspice's 'show' writes and return, for every
-    device, a dictionary of the fields asked for."""
+    device, a dictionary of the fields asked for, and its model name (as
+    far as ngspice prints it) under 'model' where the table has that row."""
     try:
         lines = open(path).read().splitlines()
     except OSError as error:
@@ -63,6 +64,9 @@ def read_show(path, fields):
                 if name in devices:
                     raise MeasureError(f"{path}: device {name} appears twice")
                 devices[name] = {}
+        elif words[0] == "model" and names is not None and len(words) - 1 == len(names):
+            for name, word in zip(names, words[1:]):
+                devices[name]["model"] = word.split(":")[-1]
         elif words[0] in fields:
             if names is None or len(words) - 1 != len(names):
                 raise MeasureError(f"{path}: row {words[0]} does not match its devices")

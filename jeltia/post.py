@@ -284,11 +284,23 @@ UNBIASED_PREFIXES = ("m.xdut.xbias.xmps", "m.xdut.xbias.xmns", "m.xdut.xdc.xc.",
                      "m.xdut.xdc.xdn", "m.xdut.xdc.xh", "m.xdut.xdc.xq", "m.xdut.xdc.xte")
 
 
+# The extracted tia_input has no schematic names. Its mode switches and HL
+# inverter are its only regular-threshold devices of the shortest length.
+SWITCH_MODELS = ("nshort", "pshort")
+SWITCH_LENGTH_M = 0.16e-6
+
+
+def is_mode_switch(name, values):
+    return (name.startswith("m.xdut.xtia.") and values.get("model", "").startswith(SWITCH_MODELS)
+            and values["l"] < SWITCH_LENGTH_M)
+
+
 def smallest_margin(path):
-    devices = measure.read_show(path, ("vds", "vdsat", "id"))
+    devices = measure.read_show(path, ("vds", "vdsat", "id", "l"))
     # dummies of a drawn block have every terminal on one net
     biased = {name: values for name, values in devices.items()
               if name.startswith(BIASED_PREFIXES) and not name.startswith(UNBIASED_PREFIXES)
+              and not is_mode_switch(name, values)
               and not (abs(values["vds"]) < 1e-3 and abs(values["id"]) < 1e-9)}
     if not biased:
         raise measure.MeasureError(f"{path}: no biased device in the operating point")

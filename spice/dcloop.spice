@@ -44,8 +44,16 @@ xci3     vint     VSS      sky130_fd_pr__cap_mim_m3_1       w=35 l=35
 * the headroom measure leaves out their comparison nodes with the hold.
 xhbt     bsrc     nbp      VDD      VDD  sky130_fd_pr__pfet_01v8  l=2     w=4     nf=4   ad=0.58  as=0.87  pd=5.16  ps=7.74   $ four 1 um units, about 4 uA
 xhbe     btail    doneb    bsrc     VDD  sky130_fd_pr__pfet_01v8  l=0.15  w=0.84  nf=1   ad=0.24  as=0.24  pd=2.26  ps=2.26   $ off while DONE is low
-xhba     bdown    OUTP     btail    VDD  sky130_fd_pr__pfet_01v8_lvt  l=0.5   w=20    nf=4   ad=2.9   as=3.6   pd=23.2  ps=28.8   $ weak inversion for a sharp split
-xhbb     bup      OUTN     btail    VDD  sky130_fd_pr__pfet_01v8_lvt  l=0.5   w=20    nf=4   ad=2.9   as=3.6   pd=23.2  ps=28.8
+xhba     bdown    avgp     btail    VDD  sky130_fd_pr__pfet_01v8_lvt  l=0.5   w=20    nf=4   ad=2.9   as=3.6   pd=23.2  ps=28.8   $ weak inversion for a sharp split
+xhbb     bup      avgn     btail    VDD  sky130_fd_pr__pfet_01v8_lvt  l=0.5   w=20    nf=4   ad=2.9   as=3.6   pd=23.2  ps=28.8
+
+* The pair sees the outputs through 100 kOhm and 2 pF, so it follows their
+* average and not the data, whose bits would otherwise switch it on every
+* run of ones and zeros and pull the loop's balance off centre.
+xhbrp    OUTP     avgp     VSS      sky130_fd_pr__res_high_po  w=0.35  l=100
+xhbrn    OUTN     avgn     VSS      sky130_fd_pr__res_high_po  w=0.35  l=100
+xhbcp    avgp     VSS      sky130_fd_pr__cap_mim_m3_1       w=32 l=32
+xhbcn    avgn     VSS      sky130_fd_pr__cap_mim_m3_1       w=32 l=32
 
 * up
 xhbnu    bup      bup      VSS      VSS  sky130_fd_pr__nfet_01v8  l=1     w=2     nf=1   ad=0.58  as=0.58  pd=4.58  ps=4.58
