@@ -66,6 +66,9 @@ The blocks are listed in the following table.
    * - cal_sar
      - SAR state machine, 6-bit code register, strobe and done
      - ``rtl/cal_sar.sv``
+   * - dcloop
+     - Integrator of the output, INP and INN sinks, RSSI mirror, input clamps and hold
+     - ``spice/dcloop.spice``
 
 2. Pins
 =======
@@ -103,6 +106,9 @@ listed in the following table.
    * - DONE
      - output
      - High once the code is frozen
+   * - RSSI
+     - output
+     - Current of a tenth of the cancelled average photocurrent, sourced into an external resistor (10 kOhm on the testbenches)
 
 3. Electrical characteristics
 =============================
@@ -141,7 +147,7 @@ calibrated code, for the worst of 20 samples at each corner.
    Figure 3. VDD to differential output gain at the calibrated code
 
 Figures 4 to 6 come from the model with the parameters of the model bench
-(section 7). Figure 4 is the PRBS7 eye at tt for 20 uA peak to peak without
+(section 8). Figure 4 is the PRBS7 eye at tt for 20 uA peak to peak without
 noise. Figure 5 gives the bit-error rate against the sampling delay with the
 whole-band noise, for 10 and 20 uA peak to peak. Figure 6 gives the residual
 offsets of 10000 model calibrations for each parameter set.
@@ -249,7 +255,70 @@ noise and a lower input impedance at every corner (schematic against
 schematic, README section 1). It does not buy transimpedance or supply
 rejection, which follow RD and the dummy matching.
 
-6. Calibration logic
+6. Optical range
+================
+
+A DC loop removes the average photocurrent at the input and reports it on
+RSSI. It is held while DONE is low, so the search always runs on the dark
+part, and released when DONE rises. The RSSI reads the light correctly
+only after a search in the dark. A host that calibrated with light present
+requests a new search by asserting RST_N in the dark. The model of section
+8 covers the dark mode only.
+
+The range in optical power is given in the following table, for
+photodiodes of 0.9 A/W (1310 nm) and 0.6 A/W (850 nm) at an extinction
+ratio of 9 dB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Average photocurrent
+     - At 0.9 A/W
+     - At 0.6 A/W
+   * - Lowest average with a row (eye, noise)
+     - 11 uA
+     - -19.1 dBm
+     - -17.4 dBm
+   * - Highest average with a row (eye, RSSI)
+     - 600 uA
+     - -1.8 dBm
+     - 0.0 dBm
+
+The 1000BASE-LX receive range (-19 to -3 dBm) and the 1000BASE-SX range
+(-17 to 0 dBm) of IEEE 802.3, clause 38, fall inside it. The RSSI current
+is a tenth of the average photocurrent, sourced into an external resistor.
+Figures of nominal-sample runs at tt (``signoff sim``, schematic dcloop,
+tia_input and postamp extracted) are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+   * - RSSI error, 20 to 600 uA of DC light
+     - 0.49 dB
+   * - RSSI error at 6 uA
+     - 1.04 dB
+   * - 11 uA eye about zero, PRBS7, ER 9 dB: opening
+     - 58.8 mV
+   * - 600 uA eye about zero: opening, width
+     - 1081 mV, 0.95 UI
+   * - Lowest reverse bias in the 600 uA eye
+     - 1.00 V
+   * - RSSI over the 600 uA pattern against DC
+     - 0.18 dB
+   * - Power with 600 uA of light, photocurrent included
+     - 7.61 mW
+
+At 600 uA the input stage clips on the ones, and passive clamps hold INP.
+At slow_hot the 600 uA eye keeps 0.61 UI and 0.62 V of reverse bias, and
+the RSSI over the pattern moves 1.7 dB from its DC reading, so those rows
+stand open in ``signoff/pending``. A high-light mode with a gain step in
+the input stage is the overload means that follows
+(``doc/notes/high_light_first_cut.rst``).
+
+7. Calibration logic
 ====================
 
 ``rtl/cal_sar.sv`` is checked by a self-checking testbench around a
@@ -261,7 +330,7 @@ sky130_fd_sc_hd with a 50 MHz clock, a 5 % derate and the flow's slow
 (``flow/run.sh``). Their figures are the logic_bench, logic_reset,
 flow_routing, flow_setup and flow_hold rows of section 3.
 
-7. Model
+8. Model
 ========
 
 ``jeltia/model.py`` writes the front end as the equations of its blocks:

@@ -545,3 +545,132 @@ and what became of them, are given in the table.
        the step at slow_cold settles in 2.6 us (schematic dcloop, nominal
        sample, ``signoff sim``).
      - light_peaking, light_low_corner, light_step rows.
+
+6. Review of the high-light mode
+================================
+
+The light mode was first built with passive clamps as its overload means.
+At slow_hot its 600 uA eye kept 0.61 UI and 0.62 V of reverse bias, and the
+RSSI over the pattern moved 1.7 dB from its DC reading, because the
+clipping is asymmetric. A gain step in a high-light mode (HL) was then
+planned, and one reviewer read that plan and the built netlists and ran
+short checks of the nominal sample with HL emulated. A first cut of HL
+was then built and drawn, and is not in the netlists, because it broke two
+crossing rows (``doc/notes/high_light_first_cut.rst``). The table gives the
+five faults found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 30 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - H1
+     - The CG devices carry 181 uA at slow_cold and 240 uA at tt, not
+       0.32 mA, because the sinks run at 0.9 of their reference and the DAC
+       puts 21 uA into each input. A doubled bias is cut off by the ones
+       above 484 uA average, and LL already clips above 232 uA at
+       slow_cold.
+     - blocking
+     - The first cut gave each CG device 596 uA at slow_cold and kept the
+       600 uA eye at 0.94 UI and 0.88 V at slow_hot. Open until a cut
+       lands (``signoff/pending``).
+     - light_eye rows at 600 uA, every corner and crossing.
+   * - H2
+     - VBCG comes from a replica at the LL density, so doubling the CG
+       current lowers INP by 34 to 48 mV and takes the sink margins under
+       100 mV.
+     - serious
+     - The first cut split the replica one to three. Its 1 um fingers
+       raised VBCG and took the bias source to 41.7 mV at a crossing, so
+       the next cut keeps 2 um fingers. Open.
+     - saturation_margin rows, corners and crossings.
+   * - H3
+     - A 40 um switch on the RD twin takes the stage bandwidth at slow_hot
+       from 721 to 629 MHz.
+     - serious
+     - The first cut's 8 um switch was not enough. The drawn risers to the
+       twins took the chain to 593 MHz at a crossing. Open.
+     - stage_bandwidth row of tia_input; bandwidth rows.
+   * - H4
+     - The integrator slews at 16 mV/us, so a step from 100 to 400 uA
+       settles in 13.5 us and the acquisition after DONE with 600 uA takes
+       about 24 us.
+     - serious
+     - The first cut's boost on the averaged outputs gave 3.3 us of
+       acquisition at tt and 6.6 us at slow_hot. Open.
+     - rows of the HL steps and the acquisition (``signoff/pending``).
+   * - H5
+     - In HL the supply gain under 600 uA falls by 4 dB only, because the
+       INP sink's output conductance is the cause.
+     - serious
+     - The first cut gave -28.0 dB at slow_hot (nominal). Open with the
+       light_supply_rejection row.
+     - light_supply_rejection row, 10 samples.
+
+7. Review of the landed light mode
+==================================
+
+The landed light mode was read and rerun on a clean clone: the CI run, the
+dcloop netlist, the 600 uA eye at tt and slow_hot, a link run with light
+arriving after DONE, ac runs of the chain with and without parts of dcloop,
+and a dc sweep of the INP sink with its RSSI copy. The table gives the six
+faults found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 30 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - M1
+     - The loop took the chain bandwidth at slow_hot from 736 to 651 MHz,
+       mostly through the 120 um passive clamps on INP and INN.
+     - serious
+     - The clamps stay until HL lands, because they are the overload
+       means without it. Open.
+     - bandwidth row.
+   * - M2
+     - The release from the hold moved the output, and the offset after
+       calibration reached 14.4 mV at fast_cold, sample 6.
+     - serious
+     - The first cut kept the input hold amplifier on after DONE (7.1 mV
+       at fast_cold, nominal). Open with HL.
+     - offset row, link bench, 10 samples.
+   * - M3
+     - CI took 116 min 54 s on 2 cores, 37 minutes of it in faults, 30 of
+       them one DAC fault rerunning 40 model runs.
+     - serious
+     - The DAC fault is aimed at a model row without samples, each bit's
+       step against its binary weight.
+     - the whole ``.ci/run`` timed under ``taskset -c 0,1`` (README).
+   * - M4
+     - With the sense reversed the lowcut measure gave no figure, and
+       under the DAC fault the model's fit stopped, so both rows erred.
+     - serious
+     - A response that never falls 3 dB gives its phase at the lowest
+       frequency (0 degrees for a loop railed by the fault, slow_hot). The
+       DAC fault gives 45 % against 1.3 % on the new row (fast_cold).
+     - dcloop_sense_reversed and dac_bit4_half_cells faults.
+   * - M5
+     - The RSSI still drifted when the 600 uA eye was read, and after
+       DONE with 600 uA the output sat 0.5 V off centre for microseconds.
+     - serious
+     - The eye bench reports how far the RSSI, averaged over each pattern,
+       moved over the microsecond before the 600 uA eye (rssi_hold_db). The
+       eye is not yet gated on it, and the boost is in the first cut of HL
+       only. Open.
+     - eye bench; pending rows of the RSSI hold and the acquisition.
+   * - M6
+     - The RSSI copy's fingers and drain voltage differed from the sink's,
+       so the copy ratio was 1.19 at 20 uA and 1.24 at 6 uA at fast_cold.
+     - serious
+     - The first cut made the copy a unit of the sink with its drain held
+       at V(INP) (0.34 to 0.88 dB over the corners, nominal). Open with HL.
+     - rssi and rssi_low rows, 10 samples.

@@ -155,18 +155,6 @@ def window_mean(time, value, start, stop):
     return float(np.mean(np.interp(grid, time, value)))
 
 
-def changes(time, value, level, start, stop):
-    """Rising and falling crossings of level from start to stop. A value that
-    touches the level and turns back is no change."""
-    time, value = _check_axis(time, value, "changes")
-    if not time[0] <= start < stop <= time[-1]:
-        raise MeasureError(f"changes: {start:g} to {stop:g} s is not inside the run")
-    inside = (time >= start) & (time <= stop)
-    above = value[inside] > level
-    steps = np.diff(above.astype(int))
-    return int(np.sum(steps > 0)), int(np.sum(steps < 0))
-
-
 def spread_db(time, value, start, stop, period):
     """Largest ratio in dB between the means of the periods that fit between
     start and stop, counted back from stop."""

@@ -89,6 +89,7 @@ def post_lowcut(args):
         peaks.append(peaking)
     emit("low_corner_khz", max(corners) / 1e3)
     emit("phase_deg", min(phases))
+    emit("phase_high_deg", max(phases))
     emit("peaking_db", max(peaks))
 
 
@@ -99,30 +100,6 @@ def post_lightstep(args):
         times.append(measure.settling(time, output, args.step_ns * 1e-9, 1e-3, 0.3e-6))
         emit(f"settle_{name}a_us", 1e6 * times[-1])
     emit("settle_us", 1e6 * max(times))
-
-
-def post_hlstep(args):
-    vdd = float(os.environ.get("SIGNOFF_VDD", args.vdd))
-    time, (output, inputs, mode) = table(args, "hlstep", 3)
-    up, down = 0.2e-6, 7.2e-6
-    rises, falls = measure.changes(time, mode, vdd / 2, up, down)
-    late_rises, late_falls = measure.changes(time, mode, vdd / 2, down, time[-1])
-    emit("hl_rises_up", rises + falls)
-    emit("hl_falls_down", late_rises + late_falls)
-    emit("hl_wrong_changes", abs(rises - 1) + falls + late_rises + abs(late_falls - 1))
-    first = time < down
-    settle_up = measure.settling(time[first], output[first], up, 1e-3, 0.3e-6)
-    settle_down = measure.settling(time, output, down, 1e-3, 0.3e-6)
-    emit("settle_up_us", 1e6 * settle_up)
-    emit("settle_down_us", 1e6 * settle_down)
-    emit("settle_us", 1e6 * max(settle_up, settle_down))
-
-    time_acq, (output_acq, inputs_acq, mode_acq) = table(args, "acquire", 3)
-    emit("acquire_us", 1e6 * measure.settling(time_acq, output_acq, 0.2e-6, 1e-3, 0.3e-6))
-    emit("acquire_hl", float(mode_acq[-1] > vdd / 2))
-    emit("reverse_bias_step_v", vdd - float(np.max(inputs)))
-    emit("reverse_bias_acquire_v", vdd - float(np.max(inputs_acq)))
-    emit("reverse_bias_v", vdd - max(float(np.max(inputs)), float(np.max(inputs_acq))))
 
 
 def post_eye(args):
@@ -145,11 +122,7 @@ def post_eye(args):
             if name not in dc:
                 raise measure.MeasureError("eye: no DC RSSI reading at 600 uA")
             pattern = args.bits * args.bit_ns * 1e-9
-            hold = measure.spread_db(time, rssi, start - 1e-6, start, pattern)
-            emit("rssi_hold_db", hold)
-            if hold > RSSI_HOLD_DB:
-                raise measure.MeasureError(f"eye: the RSSI moved {hold:.3g} dB over the microsecond "
-                                           f"before the 600 uA eye, more than {RSSI_HOLD_DB} dB")
+            emit("rssi_hold_db", measure.spread_db(time, rssi, start - 1e-6, start, pattern))
             stop = start + pattern
             average = measure.window_mean(time, rssi, start, stop)
             emit("rssi_pattern_db", abs(10 * math.log10(average / dc[name])))
@@ -159,7 +132,6 @@ def post_eye(args):
 
 
 RSSI_RATIO = 10
-RSSI_HOLD_DB = 0.1
 
 
 def rssi_error_db(rssi, light):
@@ -276,31 +248,19 @@ def post_ktc(args):
 BIASED_PREFIXES = ("m.xdut.xtia.", "m.xdut.xpa.", "m.xdut.xbuf.", "m.xdut.xbias.",
                    "m.xdut.xdac.xsrc", "m.xdut.xdac.xdiode", "m.xdut.xdc.")
 # in dcloop: the twin that the INP side starves, the diode it starves, the
-# integrator's enable switch, and under the prefix xh the hold devices (off
-# once DONE is high), the slew boost (its mirrors idle off inside its band)
-# and the high-light detector's comparison node and logic; xq is the input
-# hold amplifier, whose output rests low
+# hold devices, the integrator's enable switch, the clamp amplifier that is
+# off once DONE is high, and the clamps' reference diode, which sits in weak
+# inversion with its drain on its gate
 UNBIASED_PREFIXES = ("m.xdut.xbias.xmps", "m.xdut.xbias.xmns", "m.xdut.xdc.xc.",
-                     "m.xdut.xdc.xdn", "m.xdut.xdc.xh", "m.xdut.xdc.xq", "m.xdut.xdc.xte")
-
-
-# The extracted tia_input has no schematic names. Its mode switches and HL
-# inverter are its only regular-threshold devices of the shortest length.
-SWITCH_MODELS = ("nshort", "pshort")
-SWITCH_LENGTH_M = 0.16e-6
-
-
-def is_mode_switch(name, values):
-    return (name.startswith("m.xdut.xtia.") and values.get("model", "").startswith(SWITCH_MODELS)
-            and values["l"] < SWITCH_LENGTH_M)
+                     "m.xdut.xdc.xdn", "m.xdut.xdc.xh", "m.xdut.xdc.xq", "m.xdut.xdc.xte",
+                     "m.xdut.xdc.xcr")
 
 
 def smallest_margin(path):
-    devices = measure.read_show(path, ("vds", "vdsat", "id", "l"))
+    devices = measure.read_show(path, ("vds", "vdsat", "id"))
     # dummies of a drawn block have every terminal on one net
     biased = {name: values for name, values in devices.items()
               if name.startswith(BIASED_PREFIXES) and not name.startswith(UNBIASED_PREFIXES)
-              and not is_mode_switch(name, values)
               and not (abs(values["vds"]) < 1e-3 and abs(values["id"]) < 1e-9)}
     if not biased:
         raise measure.MeasureError(f"{path}: no biased device in the operating point")
@@ -331,7 +291,7 @@ def _first_rise(time, value, threshold, name):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="jeltia.post")
     parser.add_argument("bench", choices=["ac", "noise", "psr", "plain", "step", "startup", "link", "ktc", "headroom",
-                                          "light", "lowcut", "lightstep", "eye", "hlstep"])
+                                          "light", "lowcut", "lightstep", "eye"])
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--step-ns", type=float, default=5.0)
     parser.add_argument("--nominal-ua", type=float, nargs="*", default=[])

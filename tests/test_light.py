@@ -157,29 +157,8 @@ def test_light_offset_is_the_worst_of_four(tmp_path, capsys):
 
 
 # ----------------------------------------------------------------------------
-# Mode changes and drift
+# Drift
 # ----------------------------------------------------------------------------
-
-def test_changes_counts_each_edge_once():
-    time = np.linspace(0, 10e-6, 1001)
-    value = np.where((time > 2e-6) & (time < 6e-6), 1.8, 0.0)
-    assert measure.changes(time, value, 0.9, 0, 10e-6) == (1, 1)
-    assert measure.changes(time, value, 0.9, 0, 4e-6) == (1, 0)
-    assert measure.changes(time, 1.8 - value, 0.9, 4e-6, 10e-6) == (1, 0)
-    assert measure.changes(time, 1.8 - value, 0.9, 0, 4e-6) == (0, 1)
-
-
-def test_changes_sees_a_bounce_as_three_edges():
-    time = np.linspace(0, 10e-6, 1001)
-    value = np.where((time > 2e-6) & (time < 3e-6) | (time > 4e-6), 1.8, 0.0)
-    assert measure.changes(time, value, 0.9, 0, 10e-6) == (2, 1)
-
-
-def test_changes_outside_the_run_fails():
-    time = np.linspace(0, 1e-6, 11)
-    with pytest.raises(measure.MeasureError):
-        measure.changes(time, time, 0.5, 0, 2e-6)
-
 
 def test_spread_of_a_drifting_reading():
     time = np.linspace(0, 2e-6, 20001)
