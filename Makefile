@@ -6,7 +6,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/jeltia.toml
 
-.PHONY: all gmid rtl demo test pytest prbs7 psr-dummy flow drift-sweep dummy-steps model-records plots clean
+.PHONY: all gmid rtl demo test pytest prbs7 psr-dummy flow drift-sweep dummy-steps model-records times plots clean
 
 all: gmid rtl layout
 
@@ -81,6 +81,10 @@ model-records:
 	mkdir -p $(RECORDS) doc/records
 	PYTHONPATH=. $(PYTHON) scripts/records.py model $(RUN) > $(RECORDS)/model.rst
 	mv $(RECORDS)/model.rst doc/records/model.rst
+
+# core-seconds of every bench in whole signoff runs (RUN=... for each)
+times:
+	PYTHONPATH=. $(PYTHON) scripts/records.py times $(RUN)
 
 # datasheet curves from a whole signoff run (RUN=...), with matplotlib
 plots:

@@ -6,6 +6,7 @@
     python3 scripts/records.py drift RUNS          > doc/records/drift_sweep.rst
     python3 scripts/records.py dummy RUN MODELRUN  > doc/records/dummy_steps.rst
     python3 scripts/records.py model RUN...        > doc/records/model.rst
+    python3 scripts/records.py times RUN...        > build/records/times.rst
 RUNS holds one signoff sim folder for each corner (drift_CORNER); RUN is a
 signoff folder whose spec/ holds the bench's runs."""
 
@@ -217,6 +218,35 @@ def record_model(args):
            "1e-12 window (UI)", "Sensitivity (uA pp)"], rows)
 
 
+def record_times(args):
+    """Seconds of every run of each bench, from the time its deck or command
+    was written to the time its log was last written. Each ngspice run is
+    one thread, so this is its core time, within the few seconds that the
+    start of a run costs."""
+    rows, total = [], 0.0
+    for run in args.run:
+        spec = os.path.join(run, "spec")
+        if not os.path.isdir(spec):
+            raise RecordError(f"{spec} is not a folder")
+        for bench in sorted(os.listdir(spec)):
+            folders = [folder for folder in glob.glob(os.path.join(spec, bench, "*")) if os.path.isdir(folder)]
+            seconds = []
+            for folder in folders:
+                for start, end in (("run.sp", "run.log"), ("command.log.cmd", "command.log")):
+                    first, last = os.path.join(folder, start), os.path.join(folder, end)
+                    if os.path.exists(first) and os.path.exists(last):
+                        seconds.append(os.path.getmtime(last) - os.path.getmtime(first))
+                        break
+                else:
+                    raise RecordError(f"{folder} holds no deck and log")
+            if seconds:
+                total += sum(seconds)
+                rows.append([os.path.basename(run), bench, str(len(seconds)),
+                             f"{np.mean(seconds):.0f}", f"{sum(seconds):.0f}"])
+    rows.append(["all", "", "", "", f"{total:.0f}"])
+    table(["Configuration", "Bench", "Runs", "Seconds a run", "Core-seconds"], rows)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     commands = parser.add_subparsers(dest="record", required=True)
@@ -228,9 +258,12 @@ def main(argv=None):
     records = commands.add_parser("model")
     records.add_argument("run", nargs="+")
     records.add_argument("--seeds", type=int, default=100)
+    times = commands.add_parser("times")
+    times.add_argument("run", nargs="+")
     args = parser.parse_args(argv)
     try:
-        {"drift": record_drift, "dummy": record_dummy, "model": record_model}[args.record](args)
+        {"drift": record_drift, "dummy": record_dummy, "model": record_model,
+         "times": record_times}[args.record](args)
     except (RecordError, model.ModelError, OSError) as error:
         print(f"records: {error}", file=sys.stderr)
         return 1
