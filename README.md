@@ -158,9 +158,44 @@ under `$FLOW_HOME` with their OpenROAD and Yosys, and the SKY130 PDK under
 `$PDK_ROOT`. Only a last line of SIGNOFF PASS from `signoff run` is signed
 off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
-The whole of `.ci/run` on a clean clone of commit 3f34337 took 27 min 31 s
-on 8 cores (131 core-minutes of user time). Of that, the rows of
-`signoff/jeltia.toml` took 743 s and its four planted faults 794 s.
+The whole of `.ci/run` on a clean clone of commit 1035cab, with an empty
+HOME and under `taskset -c 0,1` (two cores), took 89 min 58 s of wall time
+and 174 core-minutes of user time, and ended green. Of that, `make test`
+took about 7 minutes, the rows of `signoff/crossings.toml` 613 s, the rows
+of `signoff/jeltia.toml` 4417 s, its five planted faults 280 s, and
+`signoff/postamp.toml` and `signoff/tia_input.toml` under a minute each.
+The core-seconds of each bench in that run are given below, from `make
+times RUN="build/signoff/crossings build/signoff/jeltia"` (the time from
+each deck to its log, so each run's start-up is counted).
+
+| Configuration | Bench | Runs | Seconds a run | Core-seconds |
+|---|---|---|---|---|
+| crossings | ac | 4 | 12 | 49 |
+| crossings | comparator | 10 | 20 | 204 |
+| crossings | eye | 4 | 132 | 527 |
+| crossings | headroom | 10 | 12 | 119 |
+| crossings | light | 4 | 25 | 98 |
+| crossings | noise | 4 | 1 | 5 |
+| crossings | psr | 4 | 16 | 66 |
+| crossings | startup | 4 | 4 | 17 |
+| crossings | step | 4 | 29 | 117 |
+| jeltia | ac | 4 | 14 | 54 |
+| jeltia | comparator | 40 | 21 | 859 |
+| jeltia | eye | 4 | 149 | 595 |
+| jeltia | flow | 1 | 94 | 94 |
+| jeltia | light | 40 | 28 | 1104 |
+| jeltia | lightstep | 4 | 24 | 98 |
+| jeltia | link | 41 | 51 | 2085 |
+| jeltia | logic | 1 | 7 | 7 |
+| jeltia | lowcut | 4 | 15 | 60 |
+| jeltia | model | 44 | 51 | 2246 |
+| jeltia | noise | 8 | 1 | 12 |
+| jeltia | plain | 4 | 11 | 43 |
+| jeltia | psr | 81 | 16 | 1307 |
+| jeltia | reset | 1 | 0 | 0 |
+| jeltia | startup | 8 | 10 | 79 |
+| jeltia | step | 4 | 26 | 102 |
+| all | | | | 9948 |
 
 Records too long for CI are make targets, each writing its table into
 `doc/records/` only when every run of it gave its figures:
