@@ -355,10 +355,9 @@ to 41.7 mV, so it is not in the netlists
 the optical range. The rows still open are listed in `signoff/pending`
 with their figures.
 
-The project rows added with the faults' new aims are met in nominal runs
-of this netlist (`signoff sim`, tia_input and postamp extracted): the
-model's DAC bits lie within 0.6 to 2.2 % of their binary weights at tt,
-slow_hot, slow_cold and fast_cold against 10 % (up to 3.5 % over the
-fast_cold samples of an earlier run), the power with 600 uA of light is
-7.61 mW at tt against 14 mW, and the higher phase at the low corner is
-50.1 degrees at tt and slow_cold against 90.
+The project rows added with the faults' new aims are met in the two-core
+CI run of commit 1035cab (tia_input and postamp extracted, the other blocks
+schematic, nominal sample): the model's DAC bits lie within 0.60 to 2.24 %
+of their binary weights over the four corners against 10 %, the power with
+600 uA of light is 7.61 mW at tt against 14 mW, and the higher phase at the
+low corner is 49.4 to 50.5 degrees against 90.
