@@ -37,7 +37,7 @@ xpa   VDD VSS OUTP1 OUTN1 PAP PAN VBN_PA postamp
 xbuf  VDD VSS PAP PAN OUTP OUTN VBN_BUF buffer
 xdac  VDD VSS D0 D1 D2 D3 D4 D5 DONE INP INN IDAC dac
 xcmp  VDD VSS OUTP OUTN STROBE DECISION comparator
-xdc   VDD VSS OUTP OUTN INP INN DONE RSSI VBN_PA VBCG dcloop
+xdc   VDD VSS OUTP OUTN INP INN DONE RSSI VBN_PA VBCG VBN_TIA HL dcloop
 xroutes VSS INP INN OUTP1 OUTN1 PAP PAN OUTP OUTN IDAC VBN_TIA VBCG VBN_PA VBN_BUF routes
 .ends plain_core
 

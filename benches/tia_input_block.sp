@@ -20,12 +20,12 @@ jeltia tia_input stage transimpedance
 vdd   VDD 0   {vdd}
 iph   VDD INP dc 0 ac 1
 xbias VDD 0 VBN_TIA VBCG VBN_PA VBN_BUF IDAC bias
-xdut  VDD 0 INP INN OUTP1 OUTN1 VBN_TIA VBCG tia_input
+xdut  VDD 0 INP INN OUTP1 OUTN1 VBN_TIA VBCG HL tia_input
 xpa   VDD 0 OUTP1 OUTN1 PAP PAN VBN_PA postamp
 xbuf  VDD 0 PAP PAN OUTP OUTN VBN_BUF buffer
 xdac  VDD 0 D0 D1 D2 D3 D4 D5 DONE INP INN IDAC dac
 xcmp  VDD 0 OUTP OUTN STB DECISION comparator
-xdc   VDD 0 OUTP OUTN INP INN DONE RSSI VBN_PA VBCG dcloop
+xdc   VDD 0 OUTP OUTN INP INN DONE RSSI VBN_PA VBCG VBN_TIA HL dcloop
 
 .include $ROOT/benches/trim.inc
 

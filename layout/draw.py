@@ -179,9 +179,41 @@ def gate_lines(block, xs, roles, y, pad, lines, ends, flip=1):
         block.hline(MET2, *span(points), y + lines[role], 0.32)
 
 
+
+def logic_device(block, name, x, y, nets, tracks, height):
+    """A one-finger switch with its terminals taken up to m3 tracks.
+
+    nets: gate, left strip, right strip. The gate leaves its top contact on
+    met1 to the left of the device, the strips rise on met2, so that no
+    riser crosses another. Returns the x where each net meets its track.
+    """
+    gate, left, right = nets
+    block.place(name, x, y)
+    block.rect(MET1, x - 0.915, y + height - 0.23, x + 0.145, y + height)
+    block.rect(MET1, x - 0.145, y - height - 0.1, x + 0.145, y - height + 0.23)
+    points = {}
+    block.vline(MET1, x - 0.8, y + height - 0.23, tracks[gate], 0.23)
+    block.stack(x - 0.8, tracks[gate], 3)
+    points.setdefault(gate, []).append(x - 0.8)
+    for dx, dy, net in ((-0.22, 0.25, left), (0.22, -0.25, right)):
+        block.via1(x + dx, y + dy)
+        block.vline(MET2, x + dx, y + dy, tracks[net], 0.2)
+        block.via2(x + dx, tracks[net])
+        points.setdefault(net, []).append(x + dx)
+    return points
+
+
+def tie_ring(block, x, y):
+    """Ring of a small device tied to its left strip on met1."""
+    block.mcon(x - 0.79, y)
+    block.rect(MET1, x - 0.935, y - 0.1, x - 0.105, y + 0.1)
+
 # ----------------------------------------------------------------------------
 # tia_input
 # ----------------------------------------------------------------------------
+
+HL_ROWS = (-34.0, -40.57)
+
 
 def tia_input():
     block = Block("tia_input")
@@ -274,7 +306,7 @@ def tia_input():
             block.via2(riser_x[net], y + sink_buses[net])
 
     # risers of equal length on both sides, to both CG rows
-    lowest = sink_rows[1][0] - 1.2
+    lowest = HL_ROWS[1] - 1.2
     highest = max(upper["INP"], upper["INN"])
     for net in ("INP", "INN"):
         block.vline(MET3, riser_x[net], lowest, highest, 0.4)
@@ -307,15 +339,24 @@ def tia_input():
     block.vline(MET2, ref_x + 0.395, rsr_y + 5.6, ref_y - 1.0, 0.32)
     block.vline(MET1, ref_x + 0.395, -27.5, rsr_y - 4.6, 0.25)
 
-    # gate-bias replica on the left, above its resistor; drain in the middle
+    # gate-bias replica on the left, above its resistor: the diode part and,
+    # beside it, the part switched off in HL; sources left, drains right
     rep_x, rep_y = -18.9, 2.3
+    repl_xs = [rep_x + 2.6 + 1.58 * k for k in range(3)]
+    repl_x = repl_xs[0]
     block.place("tia_rep", rep_x, rep_y)
-    block.rect(MET1, rep_x - 0.115, rep_y + 1.0, rep_x + 0.115, rep_y + 1.39)
-    block.rect(POLY, rep_x - 0.315, rep_y + 1.11, rep_x + 0.405, rep_y + 1.44)
-    block.rect(MET1, rep_x - 0.385, rep_y - 1.47, rep_x - 0.095, rep_y - 1.16)
-    for x in (rep_x - 0.48, rep_x + 0.48):
-        block.via1(x, rep_y - 0.5)
-    block.hline(MET2, rep_x - 0.64, rep_x + 0.64, rep_y - 0.5, 0.32)
+    block.rect(MET1, rep_x + 0.105, rep_y + 0.4, rep_x + 0.335, rep_y + 0.89)
+    for x in [rep_x] + repl_xs:
+        if x != rep_x:
+            block.place("tia_rep", x, rep_y)
+            block.rect(MET1, x - 0.145, rep_y + 0.66, x + 0.145, rep_y + 1.45)
+        block.via1(x - 0.22, rep_y - 0.25)
+        block.via1(x + 0.22, rep_y + 0.25)
+
+        # the lone contact pads are under the met1 minimum area
+        block.rect(MET1, x - 0.145, rep_y - 0.99, x + 0.145, rep_y - 0.66)
+    block.rect(MET1, repl_xs[0] - 0.145, rep_y + 1.22, repl_xs[-1] + 0.145, rep_y + 1.45)
+    block.hline(MET2, rep_x - 0.38, repl_xs[-1] - 0.06, rep_y - 0.25, 0.32)
 
     # its resistor, both ends at the bottom: srep up the left, VSS on the rail
     rrep_y = -15.0
@@ -325,8 +366,8 @@ def tia_input():
         block.mcon(end, y)
     block.rect(MET1, end - 0.3, rrep_y - 13.6, end + 0.3, rrep_y - 12.4)
     block.via1(end, rrep_y - 13.0)
-    block.vline(MET2, end, rrep_y - 13.0, rep_y - 0.5, 0.32)
-    block.hline(MET2, end, rep_x - 0.48, rep_y - 0.5, 0.32)
+    block.vline(MET2, end, rrep_y - 13.0, rep_y - 0.25, 0.32)
+    block.hline(MET2, end, rep_x - 0.22, rep_y - 0.25, 0.32)
     for x in (rep_x + 2.4, rep_x + 3.27):
         block.mcon(x, -27.95)
 
@@ -341,9 +382,8 @@ def tia_input():
         block.via1(x, rg_y - 21.0)
         block.vline(MET2, x, rail, rg_y - 21.0, 0.32)
     block.hline(MET2, -rg_x, rg_x, rail, 0.32)
-    block.via1(rep_x, rep_y + 0.4)
-    block.hline(MET2, -rg_x, rep_x, rep_y + 0.4, 0.32)
-    block.vline(MET2, -rg_x, rail, rep_y + 0.4, 0.32)
+    block.hline(MET2, -rg_x, repl_xs[-1] + 0.38, rep_y + 0.25, 0.32)
+    block.vline(MET2, -rg_x, rail, rep_y + 0.25, 0.32)
     block.label("VBCG", MET2, 0, rail)
 
     # VSS rail on the ring of the degeneration resistors
@@ -357,6 +397,135 @@ def tia_input():
     block.label("INN", MET2, -2.0, upper["INN"])
     block.label("OUTP1", MET3, -0.945, 3.0)
     block.label("OUTN1", MET3, 0.945, 3.0)
+
+    # ------------------------------------------------------------------------
+    # High-light mode
+    # ------------------------------------------------------------------------
+
+    # HL sinks below the reference rail, two rows in common centroid like the
+    # sinks, gates joined top and bottom on met1 and taken down on m4
+    hl_rows = [(HL_ROWS[0], {"INP": 1.2, "srchp": 0.4, "srchn": -0.4, "INN": -1.2}),
+               (HL_ROWS[1], {"INN": 1.2, "srchn": 0.4, "srchp": -0.4, "INP": -1.2})]
+    hl_nets = {"p": ["srchp", "INP", "srchp", "INP", "srchp"],
+               "n": ["srchn", "INN", "srchn", "INN", "srchn"]}
+    hl_riser = {"INP": 3.3, "INN": -3.3, "srchp": -1.3, "srchn": 1.3}
+    for y, hl_buses in hl_rows:
+        xs, _ = unit_row(block, "tia_sinkh", 3.3, ["D", "p", "n", "n", "p", "D"], y,
+                         [-1.08, -0.54, 0, 0.54, 1.08], hl_nets, hl_buses, (1.735, 3.37))
+        for side in (-1, 1):
+            block.rect(MET1, xs[1] - 0.955, y + side * 2.66, xs[-2] + 0.955, y + side * 2.89)
+            block.stack(0, y + side * 2.775, 3)
+
+            # the dummies' own pads, joined for the met1 minimum area
+            for x in (xs[0], xs[-1]):
+                block.rect(MET1, x - 0.955, y + side * 2.66, x + 0.955, y + side * 2.89)
+        for net, offset in hl_buses.items():
+            block.hline(MET2, min(hl_riser[net], 0), max(hl_riser[net], 0), y + offset, 0.32)
+            block.via2(hl_riser[net], y + offset)
+    block.vline(MET3, 0, HL_ROWS[1] - 2.775, HL_ROWS[0] + 2.775, 0.4)
+    block.via3(0, HL_ROWS[1] - 2.775)
+
+    # their degeneration, p n n p, bottoms on the ring
+    rsh_y = -49.5
+    block.place("tia_rsh", 0, rsh_y)
+    for net, xs_net, dy in (("srchp", (-4.995, 4.995), 3.6), ("srchn", (-1.665, 1.665), 2.6)):
+        for x in xs_net:
+            block.via1(x, rsh_y + dy)
+        block.hline(MET2, xs_net[0] - 0.16, xs_net[1] + 0.16, rsh_y + dy, 0.32)
+        block.via2(hl_riser[net], rsh_y + dy)
+    block.vline(MET3, hl_riser["srchp"], rsh_y + 3.6, HL_ROWS[0] + 0.4, 0.4)
+    block.vline(MET3, hl_riser["srchn"], rsh_y + 2.6, HL_ROWS[0] - 0.4, 0.4)
+    block.rect(MET1, -6.4, rsh_y - 4.83, 6.4, rsh_y - 2.075)
+    for x in (-6.0, -3.0, 0.0, 3.0, 6.0):
+        block.mcon(x, rsh_y - 4.745)
+
+    # mode switches in one row, tracks above them on m3
+    logic_y = -66.0
+    order = ["gatehl", "VSS", "HLB", "HL", "VBN", "VBCG", "gatell", "VDD"]
+    tracks = {net: logic_y + 2.4 + 0.9 * k for k, net in enumerate(order)}
+    switches = [("tia_logn", ("HL", "VSS", "HLB")), ("tia_logn", ("HL", "VBN", "gatehl")),
+                ("tia_logn", ("HLB", "VSS", "gatehl")), ("tia_logn", ("HLB", "VBCG", "gatell")),
+                ("tia_logn", ("HL", "VSS", "gatell"))]
+    xs = [-8.0 + 2.6 * k for k in range(len(switches))]
+    xs += [xs[-1] + 3.6 + 1.58 * k for k in range(3)]
+    switches += [("tia_logp", ("HL", "VDD", "HLB")), ("tia_logp", ("HLB", "VBN", "gatehl")),
+                 ("tia_logp", ("HL", "VBCG", "gatell"))]
+    reach = {net: [] for net in order}
+    for x, (name, nets) in zip(xs, switches):
+        height = 0.89 if name == "tia_logn" else 0.935
+        for net, points in logic_device(block, name, x, logic_y, nets, tracks, height).items():
+            reach[net] += points
+    tie_ring(block, xs[0], logic_y)
+    tie_ring(block, xs[5], logic_y)
+
+    # exits: gatehl up to the HL sinks, VBN to its rail, VBCG down from its
+    # rail, and VDD, HLB and gatell up the left edge
+    exits = {"gatehl": 0.0, "VBN": 14.0, "VBCG": -rg_x, "VDD": -27.0, "HLB": -28.0,
+             "gatell": -26.0, "VSS": -19.0}
+    for net, points in reach.items():
+        ends = points + ([exits[net]] if net in exits else [])
+        block.hline(MET3, min(ends) - 0.3, max(ends) + 0.3, tracks[net], 0.4)
+    for net in ("gatehl", "VBN", "VDD", "HLB", "gatell"):
+        block.via3(exits[net], tracks[net])
+    block.vline(MET4, 0, tracks["gatehl"], HL_ROWS[1] - 2.775, 0.4)
+    block.vline(MET2, -rg_x, tracks["VBCG"], rail, 0.32)
+    block.via2(-rg_x, tracks["VBCG"])
+    vbn_y = sink_rows[0][0] + 2.275
+    block.vline(MET4, exits["VBN"], tracks["VBN"], vbn_y, 0.4)
+    block.via3(exits["VBN"], vbn_y)
+    block.via2(exits["VBN"], vbn_y)
+    block.label("HL", MET3, xs[0], tracks["HL"])
+
+    # VSS of the switches and of the HL degeneration joined in metal to the rail
+    vss_x = -19.0
+    block.via3(vss_x, tracks["VSS"])
+    block.vline(MET4, vss_x, tracks["VSS"] - 0.2, -27.95, 0.4)
+    block.stack(vss_x, -27.95, 4)
+    block.hline(MET4, vss_x, -6.0, rsh_y - 3.2, 0.4)
+    block.stack(-6.0, rsh_y - 3.2, 4)
+
+    # replica part gate
+    gatell_y = 5.4
+    block.route("gatell", MET4, [(exits["gatell"], tracks["gatell"]), (exits["gatell"], gatell_y),
+                                 (repl_x, gatell_y)], 0.4)
+    block.vline(MET1, repl_x, rep_y + 1.22, gatell_y, 0.23)
+    block.stack(repl_x, gatell_y, 4)
+
+    # VDD from the left edge onto the top bus
+    block.vline(MET4, exits["VDD"], tracks["VDD"], top, 0.4)
+    block.hline(MET2, exits["VDD"] - 0.2, -22, top, 0.8)
+    block.via2(exits["VDD"], top)
+    block.via3(exits["VDD"], top)
+
+    # RD twins above the VDD bus, their switches above them
+    twin_y, switch_y = 33.0, 40.3
+    block.place("tia_rt", 0, twin_y)
+    for net in ("OUTP1", "OUTN1"):
+        x = riser_x[net]
+        block.vline(MET3, x, rd_y - 3.5, twin_y - 1.25, 0.4)
+        block.stack(x, twin_y - 1.25, 3)
+    hlb_y = switch_y + 3.2
+    block.vline(MET2, 0, top, switch_y + 0.7, 0.6)
+    block.hline(MET2, -3.1 - 0.64, 3.1 + 0.64, switch_y + 0.7, 0.32)
+    for x in (-3.1, 3.1):
+        block.place("tia_sw", x, switch_y)
+        for dx in (-0.48, 0.48):
+            block.via1(x + dx, switch_y + 0.7)
+        block.via1(x, switch_y - 1.3)
+        block.vline(MET2, x, twin_y + 1.3, switch_y - 1.3, 0.32)
+        block.via1(x, twin_y + 1.3)
+
+        # gates of both fingers joined round the left, the ring on the sources
+        gx = x - 0.9
+        block.rect(MET1, gx - 0.115, switch_y - 2.435, x - 0.095, switch_y - 2.205)
+        block.rect(MET1, gx - 0.115, switch_y + 2.205, x + 0.385, switch_y + 2.435)
+        block.vline(MET1, gx, switch_y - 2.435, hlb_y, 0.23)
+        block.stack(gx, hlb_y, 3)
+        block.mcon(x + 1.05, switch_y)
+        block.rect(MET1, x + 0.365, switch_y - 0.15, x + 1.2, switch_y + 0.15)
+    block.vline(MET4, exits["HLB"], tracks["HLB"], hlb_y, 0.4)
+    block.via3(exits["HLB"], hlb_y)
+    block.hline(MET3, exits["HLB"] - 0.3, 3.1 - 0.9 + 0.3, hlb_y, 0.4)
 
     for first, second in (("top-1", "top1"), ("bottom-1", "bottom1")):
         if abs(block.routes[first] - block.routes[second]) > 1e-6:

@@ -1,9 +1,9 @@
 * dcloop
 * ============================================================================
-* dcloop.spice  DC cancellation loop, RSSI and input clamps
+* dcloop.spice  DC cancellation loop, RSSI and high-light detector
 * ============================================================================
 
-.subckt dcloop VDD VSS OUTP OUTN INP INN DONE RSSI VBN VBCG
+.subckt dcloop VDD VSS OUTP OUTN INP INN DONE RSSI VBN VBCG VBN_TIA HL
 
 * ----------------------------------------------------------------------------
 * Bias
@@ -33,16 +33,45 @@ xci2     vint     VSS      sky130_fd_pr__cap_mim_m3_1       w=35 l=35
 xci3     vint     VSS      sky130_fd_pr__cap_mim_m3_1       w=35 l=35
 
 * ----------------------------------------------------------------------------
+* Slew boost
+* ----------------------------------------------------------------------------
+* A second pair splits four units of nbp, and each side's excess over three
+* units, which flows only once |OUTP - OUTN| passes about 60 mV, is
+* mirrored four times into vint. Inside that band both output mirrors are
+* off, so the boost adds neither gm nor offset to the loop and the low
+* corner stays put. Ratios are whole fingers, because a narrow PMOS keeps
+* no W ratio. Names of the boost and of the HL detector begin with xh, so
+* the headroom measure leaves out their comparison nodes with the hold.
+xhbt     bsrc     nbp      VDD      VDD  sky130_fd_pr__pfet_01v8  l=2     w=4     nf=4   ad=0.58  as=0.87  pd=5.16  ps=7.74   $ four 1 um units, about 4 uA
+xhbe     btail    doneb    bsrc     VDD  sky130_fd_pr__pfet_01v8  l=0.15  w=0.84  nf=1   ad=0.24  as=0.24  pd=2.26  ps=2.26   $ off while DONE is low
+xhba     bdown    OUTP     btail    VDD  sky130_fd_pr__pfet_01v8_lvt  l=0.5   w=20    nf=4   ad=2.9   as=3.6   pd=23.2  ps=28.8   $ weak inversion for a sharp split
+xhbb     bup      OUTN     btail    VDD  sky130_fd_pr__pfet_01v8_lvt  l=0.5   w=20    nf=4   ad=2.9   as=3.6   pd=23.2  ps=28.8
+
+* up
+xhbnu    bup      bup      VSS      VSS  sky130_fd_pr__nfet_01v8  l=1     w=2     nf=1   ad=0.58  as=0.58  pd=4.58  ps=4.58
+xhbmu    yup      bup      VSS      VSS  sky130_fd_pr__nfet_01v8  l=1     w=2     nf=1   ad=0.58  as=0.58  pd=4.58  ps=4.58
+xhbru    yup      nbp      VDD      VDD  sky130_fd_pr__pfet_01v8  l=2     w=3     nf=3   ad=0.58  as=0.58  pd=4.58  ps=4.58   $ three units, 0.75 of the tail
+xhbpu    yup      yup      VDD      VDD  sky130_fd_pr__pfet_01v8  l=1     w=1     nf=1   ad=0.29  as=0.29  pd=2.58  ps=2.58
+xhbou    vint     yup      VDD      VDD  sky130_fd_pr__pfet_01v8  l=1     w=4     nf=4   ad=0.58  as=0.87  pd=5.16  ps=7.74   $ four times the excess
+
+* down
+xhbnd    bdown    bdown    VSS      VSS  sky130_fd_pr__nfet_01v8  l=1     w=2     nf=1   ad=0.58  as=0.58  pd=4.58  ps=4.58
+xhbmd    ydown    bdown    VSS      VSS  sky130_fd_pr__nfet_01v8  l=1     w=2     nf=1   ad=0.58  as=0.58  pd=4.58  ps=4.58
+xhbrd    ydown    nbp      VDD      VDD  sky130_fd_pr__pfet_01v8  l=2     w=3     nf=3   ad=0.58  as=0.58  pd=4.58  ps=4.58   $ three units
+xhbpd    ydown    ydown    VDD      VDD  sky130_fd_pr__pfet_01v8  l=1     w=1     nf=1   ad=0.29  as=0.29  pd=2.58  ps=2.58
+xhbod    bsink    ydown    VDD      VDD  sky130_fd_pr__pfet_01v8  l=1     w=4     nf=4   ad=0.58  as=0.87  pd=5.16  ps=7.74   $ four times the excess
+xhbq     bsink    bsink    VSS      VSS  sky130_fd_pr__nfet_01v8  l=1     w=2     nf=1   ad=0.58  as=0.58  pd=4.58  ps=4.58
+xhbs     vint     bsink    VSS      VSS  sky130_fd_pr__nfet_01v8  l=1     w=2     nf=1   ad=0.58  as=0.58  pd=4.58  ps=4.58
+
+* ----------------------------------------------------------------------------
 * Hold while DONE is low
 * ----------------------------------------------------------------------------
 * While DONE is low, xhp charges vint until xht, 0.6 of the INP sink,
 * carries the 0.3 uA of xhs. The INP sink then carries about 0.5 uA, and
-* the twin xc twice its 0.25 uA reference, so the INN sink is off. The search
-* trims that state, and the loop is released from it. The integrator is
-* off meanwhile, so the search sees no loop. The 10 pF needs some 40 uA to
-* get there before the first trial bit; a plain diode on the reference took
-* 7 us, an unlimited charge overshot by 0.6 V at fast_cold, and against a
-* 1 uA discharge a 150 mV overshoot outlasted the search.
+* the twin xc twice its 0.25 uA reference, so the INN sink is off. The
+* integrator is off meanwhile, so the search sees no loop, and the loop is
+* released from that state. The charge is limited, because an unlimited
+* one overshot by 0.6 V at fast_cold.
 xht      hsense   vint     VSS      VSS  sky130_fd_pr__nfet_01v8_lvt  l=0.5   w=48    nf=12  ad=6.96  as=7.54  pd=55.7  ps=61.2
 xhs      hsense   nbp      VDD      VDD  sky130_fd_pr__pfet_01v8  l=2.7   w=0.42  nf=1   ad=0.12  as=0.12  pd=1.42  ps=1.42   $ 0.3 uA
 xhn      hgate    hsense   VSS      VSS  sky130_fd_pr__nfet_01v8  l=0.5   w=1     nf=1   ad=0.29  as=0.29  pd=2.58  ps=2.58
@@ -58,16 +87,14 @@ xhin     doneb    DONE     VSS      VSS  sky130_fd_pr__nfet_01v8  l=0.15  w=0.42
 * ----------------------------------------------------------------------------
 * INP sink and RSSI
 * ----------------------------------------------------------------------------
-* 5 um fingers keep vdsat near 0.17 V at 800 uA and -40 C, where INP sits at
-* 0.40 V. Low threshold, because a regular device needed vint within 30 mV
-* of the integrator's top at 600 uA and slow_hot.
-xsp      INP      vint     spd      VSS  sky130_fd_pr__nfet_01v8_lvt  l=0.5   w=80    nf=16  ad=11.6  as=12.3  pd=92.6  ps=98.4
+* Low threshold, because a regular device needed vint within 30 mV of the
+* integrator's top at 600 uA and slow_hot. The RSSI copy xrs is two of the
+* sink's twenty 4 um fingers on ten of its 100 Ohm resistors in series.
+xsp      INP      vint     spd      VSS  sky130_fd_pr__nfet_01v8_lvt  l=0.5   w=80    nf=20  ad=11.6  as=12.76 pd=85.8  ps=94.4   $ vdsat near 0.17 V at 800 uA and -40 C, where INP sits at 0.40 V
 xspr     spd      VSS      VSS      sky130_fd_pr__res_high_po_5p73   l=1.76  $ 100 Ohm, 60 mV at 600 uA, takes a third off the sink's gm there
-xsnd     INN      VSS      VSS      VSS  sky130_fd_pr__nfet_01v8_lvt  l=0.5   w=80    nf=16  ad=11.6  as=12.3  pd=92.6  ps=98.4   $ held off, matches the capacitance of xsp
+xsnd     INN      VSS      VSS      VSS  sky130_fd_pr__nfet_01v8_lvt  l=0.5   w=80    nf=20  ad=11.6  as=12.76 pd=85.8  ps=94.4   $ held off, matches the capacitance of xsp
 
-* a tenth of xsp at the same length, on ten of its resistors in series,
-* mirrored out by a wide PMOS pair
-xrs      rssim    vint     rsd0     VSS  sky130_fd_pr__nfet_01v8_lvt  l=0.5   w=8     nf=2   ad=1.16  as=1.16  pd=9.16  ps=9.16
+xrs      rscopy   vint     rsd0     VSS  sky130_fd_pr__nfet_01v8_lvt  l=0.5   w=8     nf=2   ad=1.16  as=1.16  pd=9.16  ps=9.16
 xrsr0    rsd0     rsd1     VSS      sky130_fd_pr__res_high_po_5p73   l=1.76
 xrsr1    rsd1     rsd2     VSS      sky130_fd_pr__res_high_po_5p73   l=1.76
 xrsr2    rsd2     rsd3     VSS      sky130_fd_pr__res_high_po_5p73   l=1.76
@@ -77,9 +104,50 @@ xrsr5    rsd5     rsd6     VSS      sky130_fd_pr__res_high_po_5p73   l=1.76
 xrsr6    rsd6     rsd7     VSS      sky130_fd_pr__res_high_po_5p73   l=1.76
 xrsr7    rsd7     rsd8     VSS      sky130_fd_pr__res_high_po_5p73   l=1.76
 xrsr8    rsd8     rsd9     VSS      sky130_fd_pr__res_high_po_5p73   l=1.76
-xrsr9    rsd9     VSS     VSS      sky130_fd_pr__res_high_po_5p73   l=1.76
-xrd      rssim    rssim    VDD      VDD  sky130_fd_pr__pfet_01v8  l=1     w=40    nf=8   ad=5.8   as=6.5   pd=46.4  ps=52.2   $ 1 % current mismatch at 60 uA, and room for xrs
-xro      RSSI     rssim    VDD      VDD  sky130_fd_pr__pfet_01v8  l=1     w=40    nf=8   ad=5.8   as=6.5   pd=46.4  ps=52.2
+xrsr9    rsd9     VSS      VSS      sky130_fd_pr__res_high_po_5p73   l=1.76
+xrc      rssim    rgate    rscopy   VSS  sky130_fd_pr__nfet_01v8_lvt  l=0.5   w=40    nf=8   ad=5.8   as=6.5   pd=46.4  ps=52.2   $ wide, so rgate stays low at 60 uA
+xrd      rssim    rssim    VDD      VDD  sky130_fd_pr__pfet_01v8_lvt  l=4     w=80    nf=16  ad=11.6  as=12.3  pd=92.6  ps=98.4   $ low threshold leaves the cascode 0.3 V at 60 uA and slow_cold; long against DIBL in weak inversion
+xro      RSSI     rssim    VDD      VDD  sky130_fd_pr__pfet_01v8_lvt  l=4     w=80    nf=16  ad=11.6  as=12.3  pd=92.6  ps=98.4
+
+* The amplifier holds the copy's drain at V(INP) through the cascode xrc.
+* Its INP gate is small, because a wide PMOS gate on INP couples the
+* supply into INP alone. The follower xrf lifts its output by a PMOS VSG to
+* the cascode's gate, which sits some 0.4 to 0.65 V above INP.
+xrat     ratail   nbp      VDD      VDD  sky130_fd_pr__pfet_01v8  l=2     w=2     nf=1   ad=0.58  as=0.58  pd=4.58  ps=4.58   $ 2 uA
+xra1     ramir    INP      ratail   VDD  sky130_fd_pr__pfet_01v8_lvt  l=1     w=1     nf=1   ad=0.29  as=0.29  pd=2.58  ps=2.58   $ low threshold keeps the tail in saturation above INP
+xra2     raout    rscopy   ratail   VDD  sky130_fd_pr__pfet_01v8_lvt  l=1     w=1     nf=1   ad=0.29  as=0.29  pd=2.58  ps=2.58
+xra3     ramir    ramir    VSS      VSS  sky130_fd_pr__nfet_01v8  l=1     w=1     nf=1   ad=0.29  as=0.29  pd=2.58  ps=2.58
+xra4     raout    ramir    VSS      VSS  sky130_fd_pr__nfet_01v8  l=1     w=1     nf=1   ad=0.29  as=0.29  pd=2.58  ps=2.58
+xrac     raout    VSS      sky130_fd_pr__cap_mim_m3_1       w=22 l=22   $ 1 pF, dominant pole, well below the copy drain's in the dark
+xrf      VSS      raout    rgate    rgate  sky130_fd_pr__pfet_01v8_lvt  l=0.5   w=1     nf=1   ad=0.29  as=0.29  pd=2.58  ps=2.58   $ body on its source for a small VSG
+xrfs     rgate    nbp      VDD      VDD  sky130_fd_pr__pfet_01v8  l=2     w=2     nf=1   ad=0.58  as=0.58  pd=4.58  ps=4.58   $ 2 uA
+
+* ----------------------------------------------------------------------------
+* High-light detector
+* ----------------------------------------------------------------------------
+* xhmc gives a twentieth of the INP sink current. The references are
+* scaled units of the CG sink reference (w and the resistor's length scaled
+* together, so VGS is the unit's), so the thresholds track the CG current.
+* While HL is low, xhmx adds to xhmr and sets the set point near 13 units
+* of the INP sink; HL clears near 8 units.
+xhmc     hlsense  rssim    VDD      VDD  sky130_fd_pr__pfet_01v8_lvt  l=4     w=40    nf=8   ad=5.8   as=6.5   pd=46.4  ps=52.2   $ half of xro
+xhmr     hlsense  VBN_TIA  hclr     VSS  sky130_fd_pr__nfet_01v8  l=0.5   w=1.64  nf=1   ad=0.48  as=0.48  pd=3.9   ps=3.9    $ 0.41 of a unit
+xhmrr    hclr     VSS      VSS      sky130_fd_pr__res_high_po  w=0.35  l=22.7
+xhmx     hextra   VBN_TIA  hset     VSS  sky130_fd_pr__nfet_01v8  l=0.5   w=1     nf=1   ad=0.29  as=0.29  pd=2.58  ps=2.58   $ 0.25 of a unit
+xhmxr    hset     VSS      VSS      sky130_fd_pr__res_high_po  w=0.35  l=37.2
+xhmw     hlsense  hlb      hextra   VSS  sky130_fd_pr__nfet_01v8  l=0.15  w=0.42  nf=1   ad=0.12  as=0.12  pd=1.42  ps=1.42
+
+* logic, HL held low while DONE is low
+xhmap    hsb      hlsense  VDD      VDD  sky130_fd_pr__pfet_01v8  l=0.5   w=0.84  nf=1   ad=0.24  as=0.24  pd=2.26  ps=2.26   $ long, to limit the current while hlsense moves slowly
+xhman    hsb      hlsense  VSS      VSS  sky130_fd_pr__nfet_01v8  l=0.5   w=0.42  nf=1   ad=0.12  as=0.12  pd=1.42  ps=1.42
+xhmbp    hsd      hsb      VDD      VDD  sky130_fd_pr__pfet_01v8  l=0.15  w=0.84  nf=1   ad=0.24  as=0.24  pd=2.26  ps=2.26
+xhmbn    hsd      hsb      VSS      VSS  sky130_fd_pr__nfet_01v8  l=0.15  w=0.42  nf=1   ad=0.12  as=0.12  pd=1.42  ps=1.42
+xhmgp0   hlb      hsd      VDD      VDD  sky130_fd_pr__pfet_01v8  l=0.15  w=0.84  nf=1   ad=0.24  as=0.24  pd=2.26  ps=2.26
+xhmgp1   hlb      DONE     VDD      VDD  sky130_fd_pr__pfet_01v8  l=0.15  w=0.84  nf=1   ad=0.24  as=0.24  pd=2.26  ps=2.26
+xhmgn0   hlb      hsd      hnand    VSS  sky130_fd_pr__nfet_01v8  l=0.15  w=0.84  nf=1   ad=0.24  as=0.24  pd=2.26  ps=2.26
+xhmgn1   hnand    DONE     VSS      VSS  sky130_fd_pr__nfet_01v8  l=0.15  w=0.84  nf=1   ad=0.24  as=0.24  pd=2.26  ps=2.26
+xhmop    HL       hlb      VDD      VDD  sky130_fd_pr__pfet_01v8  l=0.15  w=2     nf=1   ad=0.58  as=0.58  pd=4.58  ps=4.58
+xhmon    HL       hlb      VSS      VSS  sky130_fd_pr__nfet_01v8  l=0.15  w=1     nf=1   ad=0.29  as=0.29  pd=2.58  ps=2.58
 
 * ----------------------------------------------------------------------------
 * INN sink
@@ -89,44 +157,33 @@ xro      RSSI     rssim    VDD      VDD  sky130_fd_pr__pfet_01v8  l=1     w=40  
 * xdn and about 400 times that leaves INN. Above it xc starves the diode.
 * The INN sink's ripple is the reference's relative ripple times its whole
 * range, so the reference is a long device.
-xc       cross    vint     cd       VSS  sky130_fd_pr__nfet_01v8_lvt  l=0.5   w=80    nf=16  ad=11.6  as=12.3  pd=92.6  ps=98.4
+xc       cross    vint     cd       VSS  sky130_fd_pr__nfet_01v8_lvt  l=0.5   w=80    nf=20  ad=11.6  as=12.76 pd=85.8  ps=94.4
 xcdr     cd       VSS      VSS      sky130_fd_pr__res_high_po_5p73   l=1.76
 xdn      cross    cross    VSS      VSS  sky130_fd_pr__nfet_01v8  l=8     w=0.42  nf=1   ad=0.12  as=0.12  pd=1.42  ps=1.42
 xsn      INN      cross    VSS      VSS  sky130_fd_pr__nfet_01v8  l=0.5   w=21    nf=5   ad=3.05  as=3.65  pd=25.2  ps=30.2   $ up to 150 uA
 xspd     INP      VSS      VSS      VSS  sky130_fd_pr__nfet_01v8  l=0.5   w=21    nf=5   ad=3.05  as=3.65  pd=25.2  ps=30.2   $ held off, matches xsn
 
 * ----------------------------------------------------------------------------
-* Input clamps
+* Input hold
 * ----------------------------------------------------------------------------
 * vf copies INP at a lower current density through an lvt follower of the
-* CG gate line, about 0.1 V above INP at every corner. xcr sets the gate
-* of the passive clamps one PMOS VSG below it, at a third of the clamp
-* density. The clamps then start near vf, leak about 1 uA at the normal
-* INP, and take the excess of the ones in an overload, where the CG device
-* turns off. 2 pF holds their gate line through a run of ones, which it
-* otherwise followed up through their gate capacitance.
+* CG gate line, about 0.1 V above INP at every corner. An amplifier holds
+* INP some 45 mV above vf with its own NMOS, so the whole ones current of
+* the brightest light finds a path while DONE is low and while the loop
+* acquires after DONE rises. The offset keeps the amplifier from sinking
+* current at the normal INP, where vf sits at fast_cold. It stays on once
+* DONE rises, because at release with 600 uA the sink needs about 1 us to
+* take over and INP otherwise ran above VDD meanwhile.
 xcf      VDD      VBCG     vf       VSS  sky130_fd_pr__nfet_01v8_lvt  l=0.15  w=0.42  nf=1   ad=0.12  as=0.12  pd=1.42  ps=1.42
-xcr      vcl      vcl      vf       vf   sky130_fd_pr__pfet_01v8_lvt  l=0.35  w=36    nf=6   ad=5.22  as=5.97  pd=41.8  ps=47.6
-xcs      vcl      vcsn     VSS      VSS  sky130_fd_pr__nfet_01v8  l=2     w=4     nf=1   ad=1.16  as=1.16  pd=8.58  ps=8.58   $ weak inversion, so it keeps 100 mV at vcl of 0.13 V
+xcs      vf       vcsn     VSS      VSS  sky130_fd_pr__nfet_01v8  l=2     w=4     nf=1   ad=1.16  as=1.16  pd=8.58  ps=8.58   $ 0.25 uA follower load
 xcsd     vcsn     vcsn     VSS      VSS  sky130_fd_pr__nfet_01v8  l=2     w=4     nf=1   ad=1.16  as=1.16  pd=8.58  ps=8.58
 xcsp     vcsn     nbp      VDD      VDD  sky130_fd_pr__pfet_01v8  l=4     w=0.42  nf=1   ad=0.12  as=0.12  pd=1.42  ps=1.42   $ about 0.25 uA
-xccl     vcl      VSS      sky130_fd_pr__cap_mim_m3_1       w=32 l=32
-xclp     VSS      vcl      INP      INP  sky130_fd_pr__pfet_01v8_lvt  l=0.35  w=120   nf=24  ad=17.4  as=18.1  pd=139   ps=145
-xcln     VSS      vcl      INN      INN  sky130_fd_pr__pfet_01v8_lvt  l=0.35  w=120   nf=24  ad=17.4  as=18.1  pd=139   ps=145
 
-* While DONE is low an amplifier holds INP some 45 mV above vf with its own
-* NMOS, so the whole ones current of the brightest light finds a path
-* before the loop runs. At fast_cold vf sits at the normal INP, and a
-* comparison at vf itself had the amplifier sink current during the search
-* and let it go when DONE rose (offset up to 200 mV in the link bench).
-* Once DONE rises the amplifier is off and its NMOS gate sits at VSS.
-xqt      qtail    nbp      qon      VDD  sky130_fd_pr__pfet_01v8  l=2     w=2     nf=1   ad=0.58  as=0.58  pd=4.58  ps=4.58   $ 2 uA
-xqe      qon      DONE     VDD      VDD  sky130_fd_pr__pfet_01v8  l=0.15  w=1     nf=1   ad=0.29  as=0.29  pd=2.58  ps=2.58   $ tail enable
+xqt      qtail    nbp      VDD      VDD  sky130_fd_pr__pfet_01v8  l=2     w=2     nf=1   ad=0.58  as=0.58  pd=4.58  ps=4.58   $ 2 uA
 xq1      qmir     INP      qtail    VDD  sky130_fd_pr__pfet_01v8  l=0.5   w=4     nf=1   ad=1.16  as=1.16  pd=8.58  ps=8.58   $ four times xq2, so it trips some 45 mV above vf
 xq2      qgate    vf       qtail    VDD  sky130_fd_pr__pfet_01v8  l=0.5   w=1     nf=1   ad=0.29  as=0.29  pd=2.58  ps=2.58
 xq3      qmir     qmir     VSS      VSS  sky130_fd_pr__nfet_01v8  l=0.5   w=1     nf=1   ad=0.29  as=0.29  pd=2.58  ps=2.58
 xq4      qgate    qmir     VSS      VSS  sky130_fd_pr__nfet_01v8  l=0.5   w=1     nf=1   ad=0.29  as=0.29  pd=2.58  ps=2.58
-xqoff    qgate    DONE     VSS      VSS  sky130_fd_pr__nfet_01v8  l=0.15  w=0.42  nf=1   ad=0.12  as=0.12  pd=1.42  ps=1.42
 xqc      INP      qgate    VSS      VSS  sky130_fd_pr__nfet_01v8  l=0.15  w=20    nf=4   ad=2.9   as=3.6   pd=23.2  ps=28.8   $ 1.1 mA at 0.3 V of VDS
 xqcd     INN      VSS      VSS      VSS  sky130_fd_pr__nfet_01v8  l=0.15  w=20    nf=4   ad=2.9   as=3.6   pd=23.2  ps=28.8   $ held off, matches xqc
 

@@ -29,12 +29,12 @@ cw_vbnbuf VBN_BUF VSS 20f
 .subckt jeltia_core VDD VSS INP INN OUTP OUTN D0 D1 D2 D3 D4 D5 DONE STROBE DECISION RSSI
 
 xbias VDD VSS VBN_TIA VBCG VBN_PA VBN_BUF IDAC bias
-xtia  VDD VSS INP INN OUTP1 OUTN1 VBN_TIA VBCG tia_input
+xtia  VDD VSS INP INN OUTP1 OUTN1 VBN_TIA VBCG HL tia_input
 xpa   VDD VSS OUTP1 OUTN1 PAP PAN VBN_PA postamp
 xbuf  VDD VSS PAP PAN OUTP OUTN VBN_BUF buffer
 xdac  VDD VSS D0 D1 D2 D3 D4 D5 DONE INP INN IDAC dac
 xcmp  VDD VSS OUTP OUTN STROBE DECISION comparator
-xdc   VDD VSS OUTP OUTN INP INN DONE RSSI VBN_PA VBCG dcloop
+xdc   VDD VSS OUTP OUTN INP INN DONE RSSI VBN_PA VBCG VBN_TIA HL dcloop
 
 xroutes VSS INP INN OUTP1 OUTN1 PAP PAN OUTP OUTN IDAC VBN_TIA VBCG VBN_PA VBN_BUF routes
 
