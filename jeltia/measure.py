@@ -342,3 +342,13 @@ def settling(time, value, start, tolerance, final_window):
     if time[index] >= time[-1] - final_window:
         raise MeasureError("settling: the value has not settled by the final window")
     return float(time[index + 1]) - start
+
+
+def changes(time, value, threshold, start, stop):
+    """Number of times value crosses threshold between start and stop."""
+    time, value = _check_axis(time, value, "changes")
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"changes: {start:g} to {stop:g} s is not inside the run")
+    inside = (time >= start) & (time <= stop)
+    above = value[inside] > threshold
+    return int(np.count_nonzero(above[1:] != above[:-1]))

@@ -107,27 +107,67 @@ def post_eye(args):
     dc = {}
     for words in read_words(os.path.join(args.dir, "eye_dc.txt"), 3):
         dc[words[1]] = parse_number(words[2])
+    points = {}
+    for words in read_words(os.path.join(args.dir, "eye_modes.txt"), 2):
+        points[words[0]] = parse_number(words[1])
+    if sorted(points) != ["clear", "set"]:
+        raise measure.MeasureError("eye: eye_modes.txt does not hold the set and clear points")
+    emit("hl_set_ua", 1e6 * points["set"])
+    emit("hl_clear_ua", 1e6 * points["clear"])
     bits = measure.prbs7(args.bits)
-    openings, widths, reverse = [], [], []
-    for name, read_from in (("11u", 1), ("150u", 1), ("600u", 24)):
-        time, (output, inputs, rssi) = table(args, f"eye_{name}", 3)
+    pattern = args.bits * args.bit_ns * 1e-9
+    figures = {}
+    reverse = []
+    for name, read_from, mode in (("11u", 1, None), ("150u", 1, 0), ("set", 1, 0), ("clear", 1, 1), ("600u", 24, None)):
+        time, (output, inputs, rssi, hl) = table(args, f"eye_{name}", 4)
         start = (args.pattern_start_ns + read_from * args.bits * args.bit_ns) * 1e-9
-        opening, width = measure.eye_about_zero(time, output, start, args.bit_ns * 1e-9, bits)
-        emit(f"eye_opening_{name}a_mv", 1e3 * opening)
-        emit(f"eye_width_{name}a_ui", width)
-        openings.append(opening)
-        widths.append(width)
-        reverse.append(vdd - float(np.max(inputs)))
+        if mode is not None:
+            held = measure.changes(time, hl, vdd / 2, time[0], time[-1]) == 0 and (hl[-1] > vdd / 2) == bool(mode)
+            if not held:
+                raise measure.MeasureError(f"eye: the mode did not hold in the {name} run")
         if name == "600u":
             if name not in dc:
                 raise measure.MeasureError("eye: no DC RSSI reading at 600 uA")
-            pattern = args.bits * args.bit_ns * 1e-9
-            emit("rssi_hold_db", measure.spread_db(time, rssi, start - 1e-6, start, pattern))
-            stop = start + pattern
-            average = measure.window_mean(time, rssi, start, stop)
+            hold = measure.spread_db(time, rssi, start - 1e-6, start, pattern)
+            emit("rssi_hold_db", hold)
+            if hold > args.rssi_hold_db:
+                raise measure.MeasureError(f"eye: the RSSI moved {hold:.3g} dB over the microsecond before "
+                                           f"the 600 uA pattern, more than {args.rssi_hold_db:g} dB")
+            average = measure.window_mean(time, rssi, start, start + pattern)
             emit("rssi_pattern_db", abs(10 * math.log10(average / dc[name])))
-    emit("eye_opening_mv", 1e3 * min(openings))
-    emit("eye_width_ui", min(widths))
+        opening, width = measure.eye_about_zero(time, output, start, args.bit_ns * 1e-9, bits)
+        label = f"{name}a" if name.endswith("u") else name
+        emit(f"eye_opening_{label}_mv", 1e3 * opening)
+        emit(f"eye_width_{label}_ui", width)
+        figures[name] = (opening, width)
+        reverse.append(vdd - float(np.max(inputs)))
+    light = [figures[name] for name in ("11u", "150u", "600u")]
+    band = [figures[name] for name in ("set", "clear")]
+    emit("eye_opening_mv", 1e3 * min(opening for opening, _ in light))
+    emit("eye_width_ui", min(width for _, width in light))
+    emit("band_opening_mv", 1e3 * min(opening for opening, _ in band))
+    emit("band_width_ui", min(width for _, width in band))
+    emit("reverse_bias_v", min(reverse))
+
+
+def post_hl(args):
+    vdd = float(os.environ.get("SIGNOFF_VDD", args.vdd))
+    up, down, stop = (1e-9 * value for value in args.steps_ns)
+    time, (output, inputs, mode) = table(args, "hl_step", 3)
+    emit("hl_changes_up", measure.changes(time, mode, vdd / 2, up, down))
+    emit("hl_changes_down", measure.changes(time, mode, vdd / 2, down, stop))
+    rising = time < down
+    settle_up = measure.settling(time[rising], output[rising], up, 1e-3, 0.3e-6)
+    settle_down = measure.settling(time, output, down, 1e-3, 0.3e-6)
+    emit("settle_up_us", 1e6 * settle_up)
+    emit("settle_down_us", 1e6 * settle_down)
+    emit("settle_us", 1e6 * max(settle_up, settle_down))
+    reverse = [vdd - float(np.max(inputs))]
+
+    time, (output, inputs, mode) = table(args, "hl_acquire", 3)
+    emit("acquire_us", 1e6 * measure.settling(time, output, args.done_ns * 1e-9, 1e-3, 0.3e-6))
+    emit("acquire_changes", measure.changes(time, mode, vdd / 2, time[0], time[-1]))
+    reverse.append(vdd - float(np.max(inputs)))
     emit("reverse_bias_v", min(reverse))
 
 
@@ -291,7 +331,7 @@ def _first_rise(time, value, threshold, name):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="jeltia.post")
     parser.add_argument("bench", choices=["ac", "noise", "psr", "plain", "step", "startup", "link", "ktc", "headroom",
-                                          "light", "lowcut", "lightstep", "eye"])
+                                          "light", "lowcut", "lightstep", "eye", "hl"])
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--step-ns", type=float, default=5.0)
     parser.add_argument("--nominal-ua", type=float, nargs="*", default=[])
@@ -304,6 +344,9 @@ def main(argv=None):
     parser.add_argument("--vdd", type=float, default=1.8)
     parser.add_argument("--temp", type=float, default=27.0)
     parser.add_argument("--cap-ff", type=float, default=1000.0)
+    parser.add_argument("--steps-ns", type=float, nargs=3, default=[200.0, 10200.0, 20200.0])
+    parser.add_argument("--rssi-hold-db", type=float, default=0.1)
+    parser.add_argument("--done-ns", type=float, default=50.0)
     parser.add_argument("--pattern-start-ns", type=float, default=20.0)
     args = parser.parse_args(argv)
     handler = globals()[f"post_{args.bench}"]

@@ -179,3 +179,52 @@ def test_spread_of_a_window_shorter_than_two_periods_fails():
     time = np.linspace(0, 2e-6, 2001)
     with pytest.raises(measure.MeasureError):
         measure.spread_db(time, np.full(time.size, 5e-5), 1.9e-6, 2e-6, 0.1e-6)
+
+
+# ----------------------------------------------------------------------------
+# High-light mode
+# ----------------------------------------------------------------------------
+
+def test_changes_counts_each_crossing_inside_the_window():
+    time = np.linspace(0, 10e-6, 10001)
+    mode = np.where((time > 2e-6) & (time < 3e-6) | (time > 4e-6), 1.8, 0.0)
+    assert measure.changes(time, mode, 0.9, 1e-6, 5e-6) == 3
+    assert measure.changes(time, mode, 0.9, 5e-6, 10e-6) == 0
+    with pytest.raises(measure.MeasureError):
+        measure.changes(time, mode, 0.9, 5e-6, 11e-6)
+
+
+def write_hl_tables(directory, chatter):
+    time = np.linspace(0, 20.2e-6, 20201)
+    output = np.where(time < 10.2e-6, 1e-3 * np.exp(-np.clip(time - 0.2e-6, 0, None) / 0.5e-6),
+                      -1e-3 * np.exp(-(time - 10.2e-6) / 0.5e-6))
+    output = output * 10
+    mode = np.where((time > 0.5e-6) & (time < 10.5e-6), 1.8, 0.0)
+    if chatter:
+        mode = np.where((time > 11e-6) & (time < 11.2e-6), 1.8, mode)
+    inputs = np.full(time.size, 0.5)
+    np.savetxt(directory / "hl_step", np.column_stack([time, output, time, inputs, time, mode]))
+    time = np.linspace(0, 12.05e-6, 12051)
+    output = 0.2 * np.exp(-np.clip(time - 50e-9, 0, None) / 0.6e-6)
+    mode = np.where(time > 1e-6, 1.8, 0.0)
+    inputs = np.where(time < 1e-6, 0.9, 0.6)
+    np.savetxt(directory / "hl_acquire", np.column_stack([time, output, time, inputs, time, mode]))
+
+
+def test_hl_figures_of_a_clean_step(tmp_path, capsys):
+    write_hl_tables(tmp_path, chatter=False)
+    assert post.main(["hl", "--dir", str(tmp_path)]) == 0
+    out = capsys.readouterr().out
+    assert "hl_changes_up = 1\n" in out
+    assert "hl_changes_down = 1\n" in out
+    assert "reverse_bias_v = 0.9\n" in out
+    settle = 1e6 * 0.5e-6 * math.log(10)
+    figures = dict(line.split(" = ") for line in out.splitlines())
+    assert float(figures["settle_us"]) == pytest.approx(settle, rel=0.01)
+    assert float(figures["acquire_us"]) == pytest.approx(0.6 * math.log(200), rel=0.01)
+
+
+def test_hl_counts_a_mode_that_chatters(tmp_path, capsys):
+    write_hl_tables(tmp_path, chatter=True)
+    assert post.main(["hl", "--dir", str(tmp_path)]) == 0
+    assert "hl_changes_down = 3\n" in capsys.readouterr().out

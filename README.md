@@ -328,7 +328,7 @@ its node where the INP sink carries about 0.5 uA, and an amplifier holds
 INP with its own NMOS against the ones of the brightest light. Passive
 low-threshold clamps, whose gate line is held by 2 pF, take the ones of an
 overload. Clamps were chosen over a gain step, and the design review
-(`doc/design_review.rst`, section 5) records why the brightest eye still
+(`doc/design_review.rst`, section 8) records why the brightest eye still
 clips. The RSSI reads the light only after a search in the dark, and a host
 requests a new search with RST_N. The model covers the dark mode only.
 
