@@ -228,3 +228,42 @@ def test_hl_counts_a_mode_that_chatters(tmp_path, capsys):
     write_hl_tables(tmp_path, chatter=True)
     assert post.main(["hl", "--dir", str(tmp_path)]) == 0
     assert "hl_changes_down = 3\n" in capsys.readouterr().out
+
+
+def write_eye_tables(directory, flip_mode=None, drift=0.0):
+    bits = measure.prbs7(127)
+    (directory / "eye_modes.txt").write_text("set 2.3e-4\nclear 1.4e-4\n")
+    lines = []
+    for name, mode, patterns in (("11u", 0, 2), ("150u", 0, 2), ("set", 0, 2), ("clear", 1, 2), ("600u", 1, 26)):
+        time, output = square_eye(list(bits) * patterns, 1e-9, 0.05, -0.05, 0.2)
+        rssi = 60e-6 * (1 + drift * time / time[-1])
+        level = np.full(time.size, 1.8 * mode)
+        if name == flip_mode:
+            level[time > 100e-9] = 1.8 * (1 - mode)
+        inputs = np.full(time.size, 0.5)
+        np.savetxt(directory / f"eye_{name}", np.column_stack([time, output, time, inputs, time, rssi, time, level]))
+        lines.append(f"rssi_dc {name} 6e-05\n")
+    (directory / "eye_dc.txt").write_text("".join(lines))
+
+
+EYE_ARGS = ["--bit-ns", "1", "--pattern-start-ns", "0"]
+
+
+def test_eye_figures_of_both_modes(tmp_path, capsys):
+    write_eye_tables(tmp_path)
+    assert post.main(["eye", "--dir", str(tmp_path)] + EYE_ARGS) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(figures["band_opening_mv"]) == pytest.approx(100, abs=1e-3)
+    assert float(figures["hl_set_ua"]) == pytest.approx(230)
+    assert float(figures["reverse_bias_v"]) == pytest.approx(1.3)
+
+
+def test_eye_fails_where_the_mode_did_not_hold(tmp_path):
+    write_eye_tables(tmp_path, flip_mode="clear")
+    assert post.main(["eye", "--dir", str(tmp_path)] + EYE_ARGS) == 1
+
+
+def test_eye_fails_where_the_rssi_still_moves(tmp_path, capsys):
+    write_eye_tables(tmp_path, drift=0.5)
+    assert post.main(["eye", "--dir", str(tmp_path)] + EYE_ARGS) == 1
+    assert "rssi_hold_db" in capsys.readouterr().out
