@@ -25,7 +25,18 @@ xpa   VDD 0 OUTP1 OUTN1 PAP PAN VBN_PA postamp
 xbuf  VDD 0 PAP PAN OUTP OUTN VBN_BUF buffer
 xdac  VDD 0 D0 D1 D2 D3 D4 D5 DONE INP INN IDAC dac
 xcmp  VDD 0 OUTP OUTN STB DECISION comparator
-xdc   VDD 0 OUTP OUTN INP INN DONE RSSI VBN_PA VBCG VBN_TIA HL dcloop
+xdc   VDD 0 OUTP OUTN INP INN DONE RSSI VBN_PA VBCG VBN_TIA HL_DETECTOR dcloop
+
+* ----------------------------------------------------------------------------
+* Mode
+* ----------------------------------------------------------------------------
+* LL unless run with hl = 1. HL comes through two logic gates, as from the
+* detector. The detector's own output is left open.
+.param hl = 0
+vhl   hl_set 0     {hl * vdd}
+rhl   hl_set hl_in 1k
+xhl1  hl_in  0 0 VDD VDD hl_n sky130_fd_sc_hd__inv_1
+xhl2  hl_n   0 0 VDD VDD HL   sky130_fd_sc_hd__inv_1
 
 .include $ROOT/benches/trim.inc
 

@@ -11,6 +11,7 @@ import gdstk
 DEVICES = "build/devices"
 OUT = "build/gds"
 
+NWELL = (64, 20)
 POLY = (66, 20)
 LI, MCON = (67, 20), (67, 44)
 MET1, VIA1 = (68, 20), (68, 44)
@@ -212,7 +213,7 @@ def tie_ring(block, x, y):
 # tia_input
 # ----------------------------------------------------------------------------
 
-HL_ROWS = (-34.0, -40.57)
+HL_ROW = -32.0
 
 
 def tia_input():
@@ -284,7 +285,12 @@ def tia_input():
             block.via2(x, cg[(net, mirror)])
     block.rect(MET1, -1.6, rd_y + 2.6, 1.6, rd_y + 4.3)
     block.via1(0, rd_y + 3.45)
-    top = cap_y + 9.6
+
+    # the HL twins and their switches stack above RD, under the VDD bus
+    twin_x, twin_y = 1.665, rd_y + 8.7
+    switch_y = twin_y + 7.2
+    hlb_y = switch_y + 4.0
+    top = hlb_y + 1.0
     block.vline(MET2, 0, rd_y + 3.45, top, 0.6)
     block.hline(MET2, -22, 22, top, 0.8)
     block.label("VDD", MET2, 0, top)
@@ -306,7 +312,7 @@ def tia_input():
             block.via2(riser_x[net], y + sink_buses[net])
 
     # risers of equal length on both sides, to both CG rows
-    lowest = HL_ROWS[1] - 1.2
+    lowest = HL_ROW - 1.2
     highest = max(upper["INP"], upper["INN"])
     for net in ("INP", "INN"):
         block.vline(MET3, riser_x[net], lowest, highest, 0.4)
@@ -341,32 +347,31 @@ def tia_input():
 
     # gate-bias replica on the left, above its resistor: the diode part and,
     # beside it, the part switched off in HL; sources left, drains right
-    rep_x, rep_y = -18.9, 2.3
+    rep_x, rep_y = -18.9, 4.1
     repl_xs = [rep_x + 2.6 + 1.58 * k for k in range(3)]
     repl_x = repl_xs[0]
     block.place("tia_rep", rep_x, rep_y)
-    block.rect(MET1, rep_x + 0.105, rep_y + 0.4, rep_x + 0.335, rep_y + 0.89)
+    block.rect(MET1, rep_x + 0.105, rep_y + 0.4, rep_x + 0.335, rep_y + 1.39)
     for x in [rep_x] + repl_xs:
         if x != rep_x:
             block.place("tia_rep", x, rep_y)
-            block.rect(MET1, x - 0.145, rep_y + 0.66, x + 0.145, rep_y + 1.45)
         block.via1(x - 0.22, rep_y - 0.25)
         block.via1(x + 0.22, rep_y + 0.25)
 
         # the lone contact pads are under the met1 minimum area
-        block.rect(MET1, x - 0.145, rep_y - 0.99, x + 0.145, rep_y - 0.66)
-    block.rect(MET1, repl_xs[0] - 0.145, rep_y + 1.22, repl_xs[-1] + 0.145, rep_y + 1.45)
+        block.rect(MET1, x - 0.145, rep_y - 1.55, x + 0.145, rep_y - 1.16)
+    block.rect(MET1, repl_xs[0] - 0.145, rep_y + 1.16, repl_xs[-1] + 0.145, rep_y + 1.39)
     block.hline(MET2, rep_x - 0.38, repl_xs[-1] - 0.06, rep_y - 0.25, 0.32)
 
     # its resistor, both ends at the bottom: srep up the left, VSS on the rail
-    rrep_y = -15.0
+    rrep_y, rrep_end = -14.125, -28.0
     block.place("tia_rrep", rep_x, rrep_y)
     end = rep_x - 2.835
-    for y in (rrep_y - 13.4, rrep_y - 12.6):
+    for y in (rrep_end - 0.4, rrep_end + 0.4):
         block.mcon(end, y)
-    block.rect(MET1, end - 0.3, rrep_y - 13.6, end + 0.3, rrep_y - 12.4)
-    block.via1(end, rrep_y - 13.0)
-    block.vline(MET2, end, rrep_y - 13.0, rep_y - 0.25, 0.32)
+    block.rect(MET1, end - 0.3, rrep_end - 0.6, end + 0.3, rrep_end + 0.6)
+    block.via1(end, rrep_end)
+    block.vline(MET2, end, rrep_end, rep_y - 0.25, 0.32)
     block.hline(MET2, end, rep_x - 0.22, rep_y - 0.25, 0.32)
     for x in (rep_x + 2.4, rep_x + 3.27):
         block.mcon(x, -27.95)
@@ -402,42 +407,37 @@ def tia_input():
     # High-light mode
     # ------------------------------------------------------------------------
 
-    # HL sinks below the reference rail, two rows in common centroid like the
-    # sinks, gates joined top and bottom on met1 and taken down on m4
-    hl_rows = [(HL_ROWS[0], {"INP": 1.2, "srchp": 0.4, "srchn": -0.4, "INN": -1.2}),
-               (HL_ROWS[1], {"INN": 1.2, "srchn": 0.4, "srchp": -0.4, "INP": -1.2})]
-    hl_nets = {"p": ["srchp", "INP", "srchp", "INP", "srchp"],
-               "n": ["srchn", "INN", "srchn", "INN", "srchn"]}
+    # HL sinks in one row below the VSS rail, p n n p, each unit two 5 um
+    # fingers on a shared drain; the row is mirrored so that the gate line
+    # faces the switches
+    hl_buses = {"INP": 1.2, "srchp": 0.4, "srchn": -0.4, "INN": -1.2}
+    hl_nets = {"p": ["srchp", "INP", "srchp"], "n": ["srchn", "INN", "srchn"]}
     hl_riser = {"INP": 3.3, "INN": -3.3, "srchp": -1.3, "srchn": 1.3}
-    for y, hl_buses in hl_rows:
-        xs, _ = unit_row(block, "tia_sinkh", 3.3, ["D", "p", "n", "n", "p", "D"], y,
-                         [-1.08, -0.54, 0, 0.54, 1.08], hl_nets, hl_buses, (1.735, 3.37))
-        for side in (-1, 1):
-            block.rect(MET1, xs[1] - 0.955, y + side * 2.66, xs[-2] + 0.955, y + side * 2.89)
-            block.stack(0, y + side * 2.775, 3)
-
-            # the dummies' own pads, joined for the met1 minimum area
-            for x in (xs[0], xs[-1]):
-                block.rect(MET1, x - 0.955, y + side * 2.66, x + 0.955, y + side * 2.89)
-        for net, offset in hl_buses.items():
-            block.hline(MET2, min(hl_riser[net], 0), max(hl_riser[net], 0), y + offset, 0.32)
-            block.via2(hl_riser[net], y + offset)
-    block.vline(MET3, 0, HL_ROWS[1] - 2.775, HL_ROWS[0] + 2.775, 0.4)
-    block.via3(0, HL_ROWS[1] - 2.775)
+    hl_roles = ["D", "p", "n", "n", "p", "D"]
+    xs, _ = unit_row(block, "tia_sinkh", 2.1, hl_roles, HL_ROW, [-0.48, 0, 0.48], hl_nets,
+                     hl_buses, (1.135, 3.37), mirror=True)
+    gatehl_y = HL_ROW - 3.85
+    gate_lines(block, xs, hl_roles, HL_ROW, (0.24, 2.775), {"p": -3.85, "n": -3.85},
+               {"p": [0.0], "n": [0.0]}, -1)
+    for net, offset in hl_buses.items():
+        block.hline(MET2, min(hl_riser[net], 0), max(hl_riser[net], 0), HL_ROW + offset, 0.32)
+        block.via2(hl_riser[net], HL_ROW + offset)
+    block.via2(0, gatehl_y)
+    block.via3(0, gatehl_y)
 
     # their degeneration, p n n p, bottoms on the ring
-    rsh_y = -49.5
+    rsh_y = -40.0
     block.place("tia_rsh", 0, rsh_y)
-    for net, xs_net, dy in (("srchp", (-4.995, 4.995), 3.6), ("srchn", (-1.665, 1.665), 2.6)):
+    for net, xs_net, dy in (("srchp", (-4.995, 4.995), 2.2), ("srchn", (-1.665, 1.665), 1.2)):
         for x in xs_net:
             block.via1(x, rsh_y + dy)
         block.hline(MET2, xs_net[0] - 0.16, xs_net[1] + 0.16, rsh_y + dy, 0.32)
         block.via2(hl_riser[net], rsh_y + dy)
-    block.vline(MET3, hl_riser["srchp"], rsh_y + 3.6, HL_ROWS[0] + 0.4, 0.4)
-    block.vline(MET3, hl_riser["srchn"], rsh_y + 2.6, HL_ROWS[0] - 0.4, 0.4)
-    block.rect(MET1, -6.4, rsh_y - 4.83, 6.4, rsh_y - 2.075)
+    block.vline(MET3, hl_riser["srchp"], rsh_y + 2.2, HL_ROW + 0.4, 0.4)
+    block.vline(MET3, hl_riser["srchn"], rsh_y + 1.2, HL_ROW - 0.4, 0.4)
+    block.rect(MET1, -6.4, rsh_y - 3.43, 6.4, rsh_y - 2.0)
     for x in (-6.0, -3.0, 0.0, 3.0, 6.0):
-        block.mcon(x, rsh_y - 4.745)
+        block.mcon(x, rsh_y - 3.345)
 
     # mode switches in one row, tracks above them on m3
     logic_y = -66.0
@@ -467,7 +467,7 @@ def tia_input():
         block.hline(MET3, min(ends) - 0.3, max(ends) + 0.3, tracks[net], 0.4)
     for net in ("gatehl", "VBN", "VDD", "HLB", "gatell"):
         block.via3(exits[net], tracks[net])
-    block.vline(MET4, 0, tracks["gatehl"], HL_ROWS[1] - 2.775, 0.4)
+    block.vline(MET4, 0, tracks["gatehl"], gatehl_y, 0.4)
     block.vline(MET2, -rg_x, tracks["VBCG"], rail, 0.32)
     block.via2(-rg_x, tracks["VBCG"])
     vbn_y = sink_rows[0][0] + 2.275
@@ -481,14 +481,14 @@ def tia_input():
     block.via3(vss_x, tracks["VSS"])
     block.vline(MET4, vss_x, tracks["VSS"] - 0.2, -27.95, 0.4)
     block.stack(vss_x, -27.95, 4)
-    block.hline(MET4, vss_x, -6.0, rsh_y - 3.2, 0.4)
-    block.stack(-6.0, rsh_y - 3.2, 4)
+    block.hline(MET4, vss_x, -6.0, rsh_y - 2.7, 0.4)
+    block.stack(-6.0, rsh_y - 2.7, 4)
 
     # replica part gate
-    gatell_y = 5.4
+    gatell_y = rep_y + 3.1
     block.route("gatell", MET4, [(exits["gatell"], tracks["gatell"]), (exits["gatell"], gatell_y),
                                  (repl_x, gatell_y)], 0.4)
-    block.vline(MET1, repl_x, rep_y + 1.22, gatell_y, 0.23)
+    block.vline(MET1, repl_x, rep_y + 1.16, gatell_y, 0.23)
     block.stack(repl_x, gatell_y, 4)
 
     # VDD from the left edge onto the top bus
@@ -497,17 +497,20 @@ def tia_input():
     block.via2(exits["VDD"], top)
     block.via3(exits["VDD"], top)
 
-    # RD twins above the VDD bus, their switches above them
-    twin_y, switch_y = 33.0, 40.3
+    # RD twins right above RD, their switches above them. Each riser leaves
+    # the RD contact outwards, so the two stay 5 um apart and short.
     block.place("tia_rt", 0, twin_y)
-    for net in ("OUTP1", "OUTN1"):
+    for net, side in (("OUTP1", -1), ("OUTN1", 1)):
         x = riser_x[net]
-        block.vline(MET3, x, rd_y - 3.5, twin_y - 1.25, 0.4)
-        block.stack(x, twin_y - 1.25, 3)
-    hlb_y = switch_y + 3.2
+        block.route(net + "_twin", MET3, [(x, rd_y - 3.5), (side * 2.6, rd_y - 3.5),
+                                          (side * 2.6, twin_y - 1.3)], 0.4)
+        block.stack(side * 2.6, twin_y - 1.3, 3)
     block.vline(MET2, 0, top, switch_y + 0.7, 0.6)
-    block.hline(MET2, -3.1 - 0.64, 3.1 + 0.64, switch_y + 0.7, 0.32)
-    for x in (-3.1, 3.1):
+    block.hline(MET2, -twin_x - 0.64, twin_x + 0.64, switch_y + 0.7, 0.32)
+    # one well under both switches, which sit closer than the well spacing
+    block.rect(NWELL, -twin_x - 1.315, switch_y - 3.595, twin_x + 1.315, switch_y + 3.595)
+    gates = []
+    for x in (-twin_x, twin_x):
         block.place("tia_sw", x, switch_y)
         for dx in (-0.48, 0.48):
             block.via1(x + dx, switch_y + 0.7)
@@ -517,15 +520,16 @@ def tia_input():
 
         # gates of both fingers joined round the left, the ring on the sources
         gx = x - 0.9
-        block.rect(MET1, gx - 0.115, switch_y - 2.435, x - 0.095, switch_y - 2.205)
-        block.rect(MET1, gx - 0.115, switch_y + 2.205, x + 0.385, switch_y + 2.435)
-        block.vline(MET1, gx, switch_y - 2.435, hlb_y, 0.23)
+        gates.append(gx)
+        block.rect(MET1, gx - 0.115, switch_y - 2.935, x - 0.095, switch_y - 2.705)
+        block.rect(MET1, gx - 0.115, switch_y + 2.705, x + 0.385, switch_y + 2.935)
+        block.vline(MET1, gx, switch_y - 2.935, hlb_y, 0.23)
         block.stack(gx, hlb_y, 3)
         block.mcon(x + 1.05, switch_y)
         block.rect(MET1, x + 0.365, switch_y - 0.15, x + 1.2, switch_y + 0.15)
     block.vline(MET4, exits["HLB"], tracks["HLB"], hlb_y, 0.4)
     block.via3(exits["HLB"], hlb_y)
-    block.hline(MET3, exits["HLB"] - 0.3, 3.1 - 0.9 + 0.3, hlb_y, 0.4)
+    block.hline(MET3, exits["HLB"] - 0.3, max(gates) + 0.3, hlb_y, 0.4)
 
     for first, second in (("top-1", "top1"), ("bottom-1", "bottom1")):
         if abs(block.routes[first] - block.routes[second]) > 1e-6:

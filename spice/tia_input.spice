@@ -33,14 +33,13 @@ xrgn VBCG gaten VSS sky130_fd_pr__res_high_po w=0.35 l=40
 xrdp VDD OUTP1 VSS sky130_fd_pr__res_high_po w=1.41 l=4.5
 xrdn VDD OUTN1 VSS sky130_fd_pr__res_high_po w=1.41 l=4.5
 
-* Twins in HL. In LL the switch drain reaches OUTP1 through the twin, so the
-* switch is kept to 8 um (about 5 fF) and its on-resistance, some 0.5 kOhm,
-* is most of the twin. RD and twin in parallel drop at the HL current what
-* RD drops in LL, which makes the gain step about -9 dB.
-xswp twinp HLB VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-xswn twinn HLB VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-xrtp twinp OUTP1 VSS sky130_fd_pr__res_high_po w=5.73 l=0.6
-xrtn twinn OUTN1 VSS sky130_fd_pr__res_high_po w=5.73 l=0.6
+* Twins in HL. In LL the switch drain and the twin hang on OUTP1, where
+* every fF costs about 5 MHz of stage bandwidth, so the switch is the
+* smallest that with the twin drops at the HL current what RD drops in LL.
+xswp twinp HLB VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16   $ about 0.38 kOhm on
+xswn twinn HLB VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xrtp twinp OUTP1 VSS sky130_fd_pr__res_high_po w=2.85 l=0.6                                        $ 0.2 kOhm, fits beside RD
+xrtn twinn OUTN1 VSS sky130_fd_pr__res_high_po w=2.85 l=0.6
 
 * ----------------------------------------------------------------------------
 * Degenerated sinks
@@ -52,16 +51,15 @@ xsnn INN VBN srcn VSS sky130_fd_pr__nfet_01v8 l=0.5 w=64 nf=16 ad=9.3 as=9.9 pd=
 xrsp srcp VSS VSS sky130_fd_pr__res_high_po w=2.85 l=4.2
 xrsn srcn VSS VSS sky130_fd_pr__res_high_po w=2.85 l=4.2
 
-* HL sinks, gates switched and no device in series. L = 0.25 gives about
-* 1.8 times the sink current on 80 um, a little over half the drain and
-* overlap capacitance of the same current at L = 0.5, which stays on INP in
-* LL. Each CG device carries 0.596 mA at slow_cold in HL.
-xshp INP gatehl srchp VSS sky130_fd_pr__nfet_01v8 l=0.25 w=80 nf=16 ad=11.6 as=12.3 pd=89 ps=94
-xshn INN gatehl srchn VSS sky130_fd_pr__nfet_01v8 l=0.25 w=80 nf=16 ad=11.6 as=12.3 pd=89 ps=94
-xrshp0 srchp VSS VSS sky130_fd_pr__res_high_po w=2.85 l=4.2
-xrshp1 srchp VSS VSS sky130_fd_pr__res_high_po w=2.85 l=4.2
-xrshn0 srchn VSS VSS sky130_fd_pr__res_high_po w=2.85 l=4.2
-xrshn1 srchn VSS VSS sky130_fd_pr__res_high_po w=2.85 l=4.2
+* HL sinks, gates switched and no device in series. Their drains stay on
+* INP in LL, so the current is drawn from the least width: L = 0.15 and a
+* short degeneration, two units of two fingers each side on shared drains.
+xshp   INP   gatehl srchp VSS sky130_fd_pr__nfet_01v8 l=0.15 w=20 nf=4 ad=3.3 as=6.2 pd=21.32 ps=42.48   $ 0.589 mA per CG device at slow_cold
+xshn   INN   gatehl srchn VSS sky130_fd_pr__nfet_01v8 l=0.15 w=20 nf=4 ad=3.3 as=6.2 pd=21.32 ps=42.48   $ matched to xshp
+xrshp0 srchp VSS    VSS       sky130_fd_pr__res_high_po w=2.85 l=1.4                                      $ a third of the l = 4.2 unit
+xrshp1 srchp VSS    VSS       sky130_fd_pr__res_high_po w=2.85 l=1.4                                      $ in parallel, p n n p
+xrshn0 srchn VSS    VSS       sky130_fd_pr__res_high_po w=2.85 l=1.4
+xrshn1 srchn VSS    VSS       sky130_fd_pr__res_high_po w=2.85 l=1.4
 
 * sink reference, fed by its bias line
 xsref VBN VBN srcr VSS sky130_fd_pr__nfet_01v8 l=0.5 w=4 nf=1 ad=1.16 as=1.16 pd=8.6 ps=8.6
@@ -70,16 +68,15 @@ xrsr srcr VSS VSS sky130_fd_pr__res_high_po w=0.35 l=9.3
 * ----------------------------------------------------------------------------
 * Gate-bias replica
 * ----------------------------------------------------------------------------
-* an eighth of a CG device at a sixteenth of its current, wide enough that
-* its mismatch moves INP by less than 10 mV; the resistor places its source,
-* and so INP, where in LL the sinks and the VBCG source both keep 100 mV at every
-* corner over the samples. It is split one to three. In HL the larger part
-* is off and the replica density rises fourfold against a CG current up 3.2
-* times, because the denser CG device has the steeper VGS. INP then moves
-* by 15 mV at most between the modes.
-xrep  VBCG VBCG  srep VSS sky130_fd_pr__nfet_01v8_lvt l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrepl VBCG gatell srep VSS sky130_fd_pr__nfet_01v8_lvt l=0.15 w=3 nf=3 ad=0.87 as=0.87 pd=7.74 ps=7.74
-xrrep srep VSS VSS sky130_fd_pr__res_high_po w=1.41 l=100
+* an eighth of a CG device at a sixteenth of its current in LL, wide enough
+* that its mismatch moves INP by less than 10 mV; the resistor places its
+* source, and so INP, where the sinks and the VBCG source both keep 100 mV
+* at every corner over the samples. Split one to three in 2 um fingers,
+* because 1 um fingers raise VBCG at ss. The larger part is off in HL, and
+* the fourfold density follows a CG current up 3.2 times, so INP holds.
+xrep  VBCG VBCG  srep VSS sky130_fd_pr__nfet_01v8_lvt l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrepl VBCG gatell srep VSS sky130_fd_pr__nfet_01v8_lvt l=0.15 w=6 nf=3 ad=1.16 as=1.74 pd=9.16 ps=13.74
+xrrep srep VSS VSS sky130_fd_pr__res_high_po w=1.41 l=107                                          $ VBCG in LL as with the 4 um replica
 
 * ----------------------------------------------------------------------------
 * Mode switches
