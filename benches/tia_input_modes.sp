@@ -32,6 +32,7 @@ xdc   VDD 0 OUTP OUTN INP INN DONE RSSI VBN_PA VBCG VBN_TIA HL_DETECTOR dcloop
 * ----------------------------------------------------------------------------
 * Mode
 * ----------------------------------------------------------------------------
+* HL from the bench; the detector's own output is left open.
 .param hl = 0
 vhl   hl_set 0     {hl * vdd}
 rhl   hl_set hl_in 1k
