@@ -15,24 +15,43 @@ jeltia plain common-gate input for comparison
 * tia_input with both Cc and both RG removed and each gate on the VBCG line
 * itself, so the gates are AC-grounded by the replica; every other device
 * and size is the same
-.subckt tia_plain VDD VSS INP INN OUTP1 OUTN1 VBN VBCG
+.subckt tia_plain VDD VSS INP INN OUTP1 OUTN1 VBN VBCG HL
 xcgp OUTP1 VBCG INP VSS sky130_fd_pr__nfet_01v8_lvt l=0.15 w=32 nf=8 ad=4.64 as=5.8 pd=41.16 ps=51.45
 xcgn OUTN1 VBCG INN VSS sky130_fd_pr__nfet_01v8_lvt l=0.15 w=32 nf=8 ad=4.64 as=5.8 pd=41.16 ps=51.45
 xrdp VDD OUTP1 VSS sky130_fd_pr__res_high_po w=1.41 l=4.5
 xrdn VDD OUTN1 VSS sky130_fd_pr__res_high_po w=1.41 l=4.5
+xswp twinp HLB VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xswn twinn HLB VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xrtp twinp OUTP1 VSS sky130_fd_pr__res_high_po w=2.85 l=0.6
+xrtn twinn OUTN1 VSS sky130_fd_pr__res_high_po w=2.85 l=0.6
 xsnp INP VBN srcp VSS sky130_fd_pr__nfet_01v8 l=0.5 w=64 nf=16 ad=9.3 as=9.9 pd=74 ps=78
 xsnn INN VBN srcn VSS sky130_fd_pr__nfet_01v8 l=0.5 w=64 nf=16 ad=9.3 as=9.9 pd=74 ps=78
 xrsp srcp VSS VSS sky130_fd_pr__res_high_po w=2.85 l=4.2
 xrsn srcn VSS VSS sky130_fd_pr__res_high_po w=2.85 l=4.2
+xshp INP gatehl srchp VSS sky130_fd_pr__nfet_01v8 l=0.15 w=20 nf=4 ad=3.3 as=6.2 pd=21.32 ps=42.48
+xshn INN gatehl srchn VSS sky130_fd_pr__nfet_01v8 l=0.15 w=20 nf=4 ad=3.3 as=6.2 pd=21.32 ps=42.48
+xrshp0 srchp VSS VSS sky130_fd_pr__res_high_po w=2.85 l=1.4
+xrshp1 srchp VSS VSS sky130_fd_pr__res_high_po w=2.85 l=1.4
+xrshn0 srchn VSS VSS sky130_fd_pr__res_high_po w=2.85 l=1.4
+xrshn1 srchn VSS VSS sky130_fd_pr__res_high_po w=2.85 l=1.4
 xsref VBN VBN srcr VSS sky130_fd_pr__nfet_01v8 l=0.5 w=4 nf=1 ad=1.16 as=1.16 pd=8.6 ps=8.6
 xrsr srcr VSS VSS sky130_fd_pr__res_high_po w=0.35 l=9.3
-xrep VBCG VBCG srep VSS sky130_fd_pr__nfet_01v8_lvt l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-xrrep srep VSS VSS sky130_fd_pr__res_high_po w=1.41 l=100
+xrep VBCG VBCG srep VSS sky130_fd_pr__nfet_01v8_lvt l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrepl VBCG gatell srep VSS sky130_fd_pr__nfet_01v8_lvt l=0.15 w=6 nf=3 ad=1.16 as=1.74 pd=9.16 ps=13.74
+xrrep srep VSS VSS sky130_fd_pr__res_high_po w=1.41 l=107
+xinvn HLB HL VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinvp HLB HL VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xghn gatehl HL VBN VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xghp gatehl HLB VBN VDD sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xghd gatehl HLB VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xgln gatell HLB VBCG VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xglp gatell HL VBCG VDD sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xgld gatell HL VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends tia_plain
 
 .subckt plain_core VDD VSS INP INN OUTP OUTN D0 D1 D2 D3 D4 D5 DONE STROBE DECISION RSSI
 xbias VDD VSS VBN_TIA VBCG VBN_PA VBN_BUF IDAC bias
-xtia  VDD VSS INP INN OUTP1 OUTN1 VBN_TIA VBCG tia_plain
+xtia  VDD VSS INP INN OUTP1 OUTN1 VBN_TIA VBCG HL tia_plain
 xpa   VDD VSS OUTP1 OUTN1 PAP PAN VBN_PA postamp
 xbuf  VDD VSS PAP PAN OUTP OUTN VBN_BUF buffer
 xdac  VDD VSS D0 D1 D2 D3 D4 D5 DONE INP INN IDAC dac

@@ -15,7 +15,7 @@ def devices(path, subckt):
         elif line.lower().startswith(".ends") and inside:
             return lines
         elif inside and line[:1].lower() == "x":
-            lines.append(" ".join(line.split()))
+            lines.append(" ".join(line.split("$")[0].split()))
     raise AssertionError(f"{subckt} not found in {path}")
 
 
