@@ -39,6 +39,9 @@ let offset = 1000 * (v(OUTP) - v(OUTN))
 let offset_abs = abs(offset)
 echo "offset_signed_mv = $&offset"
 echo "offset_mv = $&offset_abs"
+let rssi = v(RSSI) / 10k
+set dark_offset = "$&offset"
+set dark_rssi = "$&rssi"
 show m : vds vdsat id > headroom.txt
 ac dec 40 1e6 2e8
 let gain = mag(v(OUTP) - v(OUTN))
@@ -47,7 +50,10 @@ wrdata psr.txt gain
 * ----------------------------------------------------------------------------
 * DC light
 * ----------------------------------------------------------------------------
-foreach light 0 6u 11u 20u 50u 150u 300u 600u
+* The dark point is the calibrated operating point above, so it is not
+* solved again.
+echo "0 $dark_offset $dark_rssi" >> light.txt
+foreach light 6u 11u 20u 50u 150u 300u 600u
   alter iph dc = $light
   op
   let offset = 1000 * (v(OUTP) - v(OUTN))

@@ -6,8 +6,9 @@
 * with the sources of trim.inc back at their power-up values.
 
 .control
-op
-let level = v(VDD)
+* Every deck that includes this file names its supply source vdd. Its value
+* is read without an operating point, which would cost as much as a trial's.
+let level = @vdd[dc]
 set supply = "$&level"
 
 * offset before calibration, mid-code with DONE low as the logic holds it
