@@ -29,7 +29,7 @@ echo "offset_postamp_signed_mv = $&offset_postamp"
 
 * Device names are cut to 21 characters, which still names the block.
 set width=100000
-show m : vds vdsat id > headroom.txt
+show m : vds vdsat id l w > headroom.txt
 .endc
 
 .end

@@ -42,7 +42,7 @@ echo "offset_mv = $&offset_abs"
 let rssi = v(RSSI) / 10k
 set dark_offset = "$&offset"
 set dark_rssi = "$&rssi"
-show m : vds vdsat id > headroom.txt
+show m : vds vdsat id l w > headroom.txt
 ac dec 40 1e6 2e8
 let gain = mag(v(OUTP) - v(OUTN))
 wrdata psr.txt gain
@@ -60,15 +60,15 @@ foreach light 6u 11u 20u 50u 150u 300u 600u
   let rssi = v(RSSI) / 10k
   echo "$light $&offset $&rssi" >> light.txt
   if $light = 11u
-    show m : vds vdsat id > margin_11.txt
+    show m : vds vdsat id l w > margin_11.txt
   end
   if $light = 150u
-    show m : vds vdsat id > margin_150.txt
+    show m : vds vdsat id l w > margin_150.txt
   end
   if $light = 600u
     let power = -1000 * v(VDD) * i(vdd)
     echo "power_light_mw = $&power"
-    show m : vds vdsat id > margin_600.txt
+    show m : vds vdsat id l w > margin_600.txt
     ac dec 40 1e6 2e8
     let gain = mag(v(OUTP) - v(OUTN))
     wrdata psr600.txt gain

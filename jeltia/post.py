@@ -296,11 +296,27 @@ UNBIASED_PREFIXES = ("m.xdut.xbias.xmps", "m.xdut.xbias.xmns", "m.xdut.xdc.xc.",
                      "m.xdut.xdc.xcr")
 
 
+# The extracted tia_input has no schematic names. Its mode switches are its
+# only regular-threshold PMOS of the shortest length, and its switch and
+# inverter NMOS the only ones of that length as narrow as 1 um; the HL sinks
+# share the length but not the width, so they still count.
+SWITCH_LENGTH_M = 0.16e-6
+SWITCH_NMOS_WIDTH_M = 1.01e-6
+
+
+def is_mode_switch(name, values):
+    if not name.startswith("m.xdut.xtia.") or values["l"] >= SWITCH_LENGTH_M:
+        return False
+    model = values.get("model", "")
+    return model.startswith("pshort") or (model.startswith("nshort") and values["w"] < SWITCH_NMOS_WIDTH_M)
+
+
 def smallest_margin(path):
-    devices = measure.read_show(path, ("vds", "vdsat", "id"))
+    devices = measure.read_show(path, ("vds", "vdsat", "id", "l", "w"))
     # dummies of a drawn block have every terminal on one net
     biased = {name: values for name, values in devices.items()
               if name.startswith(BIASED_PREFIXES) and not name.startswith(UNBIASED_PREFIXES)
+              and not is_mode_switch(name, values)
               and not (abs(values["vds"]) < 1e-3 and abs(values["id"]) < 1e-9)}
     if not biased:
         raise measure.MeasureError(f"{path}: no biased device in the operating point")

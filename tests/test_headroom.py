@@ -14,14 +14,14 @@ def show_table(devices):
     """ngspice 'show' layout: one block of columns, a row for each field."""
     names = [name for name, _ in devices]
     lines = [HEADER, "     device " + " ".join(names) + "\n",
-             "      model " + " ".join("m" for _ in names) + "\n"]
-    for field in ("vds", "vdsat", "id"):
+             "      model " + " ".join(values.get("model", "m") for _, values in devices) + "\n"]
+    for field in ("vds", "vdsat", "id", "l", "w"):
         lines.append(f"        {field} " + " ".join(f"{values[field]:g}" for _, values in devices) + "\n")
     return "".join(lines) + "\n"
 
 
-def device(vds, vdsat, current=1e-4):
-    return {"vds": vds, "vdsat": vdsat, "id": current}
+def device(vds, vdsat, current=1e-4, length=0.5e-6, model="m", width=4e-6):
+    return {"vds": vds, "vdsat": vdsat, "id": current, "l": length, "model": model, "w": width}
 
 
 DEVICES = [
@@ -50,6 +50,27 @@ def test_margin_is_the_smallest_biased_device(tmp_path, capsys, order):
     assert figures["margin_mv"] == pytest.approx(80.0, abs=1e-6)
     assert figures["devices"] == 3
     assert "xpa.xtail" in out
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_mode_switches_of_the_drawn_stage_are_left_out(tmp_path, capsys, order):
+    devices = DEVICES + [
+        ("m.xdut.xtia.x28.msky1", device(-0.05, -0.60, -2.6e-4, 0.15e-6, "xdut.xtia.x28:pshort_", 5e-6)),
+        ("m.xdut.xtia.x70.msky1", device(0.01, 0.40, 1e-6, 0.15e-6, "xdut.xtia.x70:nshort_", 1e-6)),
+        ("m.xdut.xtia.x9.msky13", device(0.12, 0.07, 1e-5, 0.15e-6, "xdut.xtia.x9:nlowvt_m", 4e-6)),
+    ]
+    status, figures, out = run_headroom(tmp_path, capsys, devices[::order])
+    assert status == 0
+    assert figures["margin_mv"] == pytest.approx(50.0, abs=1e-6)
+    assert figures["devices"] == 4
+    assert "xtia.x9." in out
+
+
+def test_short_wide_sink_of_the_drawn_stage_counts(tmp_path, capsys):
+    devices = [("m.xdut.xtia.x12.msky1", device(0.09, 0.06, 1e-4, 0.15e-6, "xdut.xtia.x12:nshort_", 5e-6))]
+    status, figures, _ = run_headroom(tmp_path, capsys, devices)
+    assert status == 0
+    assert figures["margin_mv"] == pytest.approx(30.0, abs=1e-6)
 
 
 def test_pmos_margin_uses_magnitudes(tmp_path, capsys):
