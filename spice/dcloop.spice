@@ -13,7 +13,21 @@ xnb      nbp      VBN      VSS      VSS  sky130_fd_pr__nfet_01v8  l=0.5   w=0.42
 xpb      nbp      nbp      VDD      VDD  sky130_fd_pr__pfet_01v8  l=2     w=2     nf=1   ad=0.58  as=0.58  pd=4.58  ps=4.58   $ PMOS reference of the loop
 xpt      tsrc     nbp      VDD      VDD  sky130_fd_pr__pfet_01v8  l=5     w=0.42  nf=1   ad=0.12  as=0.12  pd=1.42  ps=1.42   $ integrator tail, about 0.16 uA
 xte      tail     doneb    tsrc     VDD  sky130_fd_pr__pfet_01v8  l=0.15  w=0.42  nf=1   ad=0.12  as=0.12  pd=1.42  ps=1.42   $ integrator off while DONE is low
+xhpt     tsrch    nbp      VDD      VDD  sky130_fd_pr__pfet_01v8  l=5     w=0.42  nf=1   ad=0.12  as=0.12  pd=1.42  ps=1.42   $ one more unit in HL, against the gain step
+xhte     tail     hlb      tsrch    VDD  sky130_fd_pr__pfet_01v8  l=0.15  w=0.42  nf=1   ad=0.12  as=0.12  pd=1.42  ps=1.42
 xpr      cross    nbp      VDD      VDD  sky130_fd_pr__pfet_01v8  l=6.8   w=0.84  nf=1   ad=0.24  as=0.24  pd=2.26  ps=2.26   $ 0.25 uA crossover reference, long so that it barely follows VDD
+
+* ----------------------------------------------------------------------------
+* Output average
+* ----------------------------------------------------------------------------
+* The integrator and boost pairs act on the sign of what they see, so the
+* 0.5 V swing of a clipped 600 uA pattern is averaged ahead of them. With
+* the pairs' gates the pole sits near 6 MHz, well above the low corner. The
+* resistors also keep that gate capacitance off OUTP and OUTN.
+xavp     OUTP     avgp     VSS      sky130_fd_pr__res_xhigh_po_0p35  l=8.75   $ 50 kOhm
+xavn     OUTN     avgn     VSS      sky130_fd_pr__res_xhigh_po_0p35  l=8.75
+xavcp    avgp     VSS      sky130_fd_pr__cap_mim_m3_1       w=11 l=11   $ 0.25 pF, the pairs' gates add the rest
+xavcn    avgn     VSS      sky130_fd_pr__cap_mim_m3_1       w=11 l=11
 
 * ----------------------------------------------------------------------------
 * Integrator
@@ -21,8 +35,8 @@ xpr      cross    nbp      VDD      VDD  sky130_fd_pr__pfet_01v8  l=6.8   w=0.84
 * A low-threshold PMOS pair in weak inversion suits the output common mode of 0.4 to
 * 0.9 V. Its drain on the OUTN side is the integrator node, so vint rises
 * while OUTP sits above OUTN.
-xia      mirror   OUTP     tail     VDD  sky130_fd_pr__pfet_01v8_lvt  l=4     w=20    nf=4   ad=2.9   as=3.6   pd=23.2  ps=28.8   $ WL 80 for under 1 mV sigma
-xib      vint     OUTN     tail     VDD  sky130_fd_pr__pfet_01v8_lvt  l=4     w=20    nf=4   ad=2.9   as=3.6   pd=23.2  ps=28.8
+xia      mirror   avgp     tail     VDD  sky130_fd_pr__pfet_01v8_lvt  l=8     w=20    nf=4   ad=2.9   as=3.6   pd=23.2  ps=28.8   $ long against DIBL between its unequal drains
+xib      vint     avgn     tail     VDD  sky130_fd_pr__pfet_01v8_lvt  l=8     w=20    nf=4   ad=2.9   as=3.6   pd=23.2  ps=28.8
 xla      mirror   mirror   VSS      VSS  sky130_fd_pr__nfet_01v8  l=8     w=1     nf=1   ad=0.29  as=0.29  pd=2.58  ps=2.58   $ near strong inversion, under the pair's gm; mirror pole near 2 MHz
 xlb      vint     mirror   VSS      VSS  sky130_fd_pr__nfet_01v8  l=8     w=1     nf=1   ad=0.29  as=0.29  pd=2.58  ps=2.58
 
@@ -35,17 +49,16 @@ xci3     vint     VSS      sky130_fd_pr__cap_mim_m3_1       w=35 l=35
 * ----------------------------------------------------------------------------
 * Slew boost
 * ----------------------------------------------------------------------------
-* A second pair splits four units of nbp, and each side's excess over three
-* units, which flows only once |OUTP - OUTN| passes about 60 mV, is
-* mirrored four times into vint. Inside that band both output mirrors are
-* off, so the boost adds neither gm nor offset to the loop and the low
-* corner stays put. Ratios are whole fingers, because a narrow PMOS keeps
-* no W ratio. Names of the boost and of the HL detector begin with xh, so
-* the headroom measure leaves out their comparison nodes with the hold.
+* A second pair on the averaged outputs splits four units of nbp. Each
+* side's excess over three units flows only once |avgp - avgn| passes
+* about 60 mV and is mirrored four times into vint, so inside that band the
+* boost adds neither gm nor offset and the low corner stays put. Ratios are
+* whole fingers, because a narrow PMOS keeps no W ratio. Names of the boost
+* and of the HL detector begin with xh, which the headroom measure relies on.
 xhbt     bsrc     nbp      VDD      VDD  sky130_fd_pr__pfet_01v8  l=2     w=4     nf=4   ad=0.58  as=0.87  pd=5.16  ps=7.74   $ four 1 um units, about 4 uA
 xhbe     btail    doneb    bsrc     VDD  sky130_fd_pr__pfet_01v8  l=0.15  w=0.84  nf=1   ad=0.24  as=0.24  pd=2.26  ps=2.26   $ off while DONE is low
-xhba     bdown    OUTP     btail    VDD  sky130_fd_pr__pfet_01v8_lvt  l=0.5   w=20    nf=4   ad=2.9   as=3.6   pd=23.2  ps=28.8   $ weak inversion for a sharp split
-xhbb     bup      OUTN     btail    VDD  sky130_fd_pr__pfet_01v8_lvt  l=0.5   w=20    nf=4   ad=2.9   as=3.6   pd=23.2  ps=28.8
+xhba     bdown    avgp     btail    VDD  sky130_fd_pr__pfet_01v8_lvt  l=0.5   w=20    nf=4   ad=2.9   as=3.6   pd=23.2  ps=28.8   $ weak inversion for a sharp split
+xhbb     bup      avgn     btail    VDD  sky130_fd_pr__pfet_01v8_lvt  l=0.5   w=20    nf=4   ad=2.9   as=3.6   pd=23.2  ps=28.8
 
 * up
 xhbnu    bup      bup      VSS      VSS  sky130_fd_pr__nfet_01v8  l=1     w=2     nf=1   ad=0.58  as=0.58  pd=4.58  ps=4.58
@@ -66,20 +79,19 @@ xhbs     vint     bsink    VSS      VSS  sky130_fd_pr__nfet_01v8  l=1     w=2   
 * ----------------------------------------------------------------------------
 * Hold while DONE is low
 * ----------------------------------------------------------------------------
-* While DONE is low, xhp charges vint until xht, 0.6 of the INP sink,
-* carries the 0.3 uA of xhs. The INP sink then carries about 0.5 uA, and
-* the twin xc twice its 0.25 uA reference, so the INN sink is off. The
-* integrator is off meanwhile, so the search sees no loop, and the loop is
-* released from that state. The charge is limited, because an unlimited
-* one overshot by 0.6 V at fast_cold.
-xht      hsense   vint     VSS      VSS  sky130_fd_pr__nfet_01v8_lvt  l=0.5   w=48    nf=12  ad=6.96  as=7.54  pd=55.7  ps=61.2
-xhs      hsense   nbp      VDD      VDD  sky130_fd_pr__pfet_01v8  l=2.7   w=0.42  nf=1   ad=0.12  as=0.12  pd=1.42  ps=1.42   $ 0.3 uA
+* While DONE is low, xhp charges vint until xht, 0.8 of the INP sink,
+* carries the crossover reference copied by xhs. The INP sink and its twin
+* xc then carry 1.25 times that reference, so the INN sink is off, and the
+* INP sink keeps little current into the release. The integrator is off
+* meanwhile, and the loop is released from that state.
+xht      hsense   vint     VSS      VSS  sky130_fd_pr__nfet_01v8_lvt  l=0.5   w=64    nf=16  ad=9.28  as=9.86  pd=74.2  ps=78.9   $ 0.8 of the INP sink
+xhs      hsense   nbp      VDD      VDD  sky130_fd_pr__pfet_01v8  l=6.8   w=0.84  nf=1   ad=0.24  as=0.24  pd=2.26  ps=2.26   $ copy of xpr, so the hold tracks the crossover at every corner
 xhn      hgate    hsense   VSS      VSS  sky130_fd_pr__nfet_01v8  l=0.5   w=1     nf=1   ad=0.29  as=0.29  pd=2.58  ps=2.58
 xhl      hgate    nbp      VDD      VDD  sky130_fd_pr__pfet_01v8  l=2     w=2     nf=1   ad=0.58  as=0.58  pd=4.58  ps=4.58   $ 2 uA load turns xhp off within a few ns
 xhi      hlim     nbp      VDD      VDD  sky130_fd_pr__pfet_01v8  l=2     w=80    nf=16  ad=11.6  as=12.3  pd=92.6  ps=98.4   $ 80 uA at most, for slow_cold
 xhe      hsrc     DONE     hlim     VDD  sky130_fd_pr__pfet_01v8  l=0.15  w=4     nf=1   ad=1.16  as=1.16  pd=8.58  ps=8.58   $ off once DONE rises
 xhp      vint     hgate    hsrc     VDD  sky130_fd_pr__pfet_01v8  l=0.5   w=2     nf=1   ad=0.58  as=0.58  pd=4.58  ps=4.58
-xhd      vint     VBN      hdis     VSS  sky130_fd_pr__nfet_01v8  l=0.5   w=1     nf=1   ad=0.29  as=0.29  pd=2.58  ps=2.58   $ 5 uA against which xhp regulates, which takes back an overshoot in tens of ns
+xhd      vint     VBN      hdis     VSS  sky130_fd_pr__nfet_01v8  l=1     w=0.42  nf=1   ad=0.12  as=0.12  pd=1.42  ps=1.42   $ about 1 uA against which xhp regulates; more drags vint down during the search
 xhde     hdis     doneb    VSS      VSS  sky130_fd_pr__nfet_01v8  l=0.15  w=0.42  nf=1   ad=0.12  as=0.12  pd=1.42  ps=1.42
 xhip     doneb    DONE     VDD      VDD  sky130_fd_pr__pfet_01v8  l=0.15  w=0.84  nf=1   ad=0.24  as=0.24  pd=2.26  ps=2.26
 xhin     doneb    DONE     VSS      VSS  sky130_fd_pr__nfet_01v8  l=0.15  w=0.42  nf=1   ad=0.12  as=0.12  pd=1.42  ps=1.42
@@ -114,8 +126,8 @@ xro      RSSI     rssim    VDD      VDD  sky130_fd_pr__pfet_01v8_lvt  l=4     w=
 * supply into INP alone. The follower xrf lifts its output by a PMOS VSG to
 * the cascode's gate, which sits some 0.4 to 0.65 V above INP.
 xrat     ratail   nbp      VDD      VDD  sky130_fd_pr__pfet_01v8  l=2     w=2     nf=1   ad=0.58  as=0.58  pd=4.58  ps=4.58   $ 2 uA
-xra1     ramir    INP      ratail   VDD  sky130_fd_pr__pfet_01v8_lvt  l=1     w=1     nf=1   ad=0.29  as=0.29  pd=2.58  ps=2.58   $ low threshold keeps the tail in saturation above INP
-xra2     raout    rscopy   ratail   VDD  sky130_fd_pr__pfet_01v8_lvt  l=1     w=1     nf=1   ad=0.29  as=0.29  pd=2.58  ps=2.58
+xra1     ramir    INP      ratail   VDD  sky130_fd_pr__pfet_01v8_lvt  l=0.5   w=0.42  nf=1   ad=0.12  as=0.12  pd=1.42  ps=1.42   $ smallest gate on INP; low threshold keeps the tail saturated
+xra2     raout    rscopy   ratail   VDD  sky130_fd_pr__pfet_01v8_lvt  l=0.5   w=0.42  nf=1   ad=0.12  as=0.12  pd=1.42  ps=1.42
 xra3     ramir    ramir    VSS      VSS  sky130_fd_pr__nfet_01v8  l=1     w=1     nf=1   ad=0.29  as=0.29  pd=2.58  ps=2.58
 xra4     raout    ramir    VSS      VSS  sky130_fd_pr__nfet_01v8  l=1     w=1     nf=1   ad=0.29  as=0.29  pd=2.58  ps=2.58
 xrac     raout    VSS      sky130_fd_pr__cap_mim_m3_1       w=22 l=22   $ 1 pF, dominant pole, well below the copy drain's in the dark
@@ -167,23 +179,25 @@ xspd     INP      VSS      VSS      VSS  sky130_fd_pr__nfet_01v8  l=0.5   w=21  
 * Input hold
 * ----------------------------------------------------------------------------
 * vf copies INP at a lower current density through an lvt follower of the
-* CG gate line, about 0.1 V above INP at every corner. An amplifier holds
-* INP some 45 mV above vf with its own NMOS, so the whole ones current of
-* the brightest light finds a path while DONE is low and while the loop
-* acquires after DONE rises. The offset keeps the amplifier from sinking
-* current at the normal INP, where vf sits at fast_cold. It stays on once
-* DONE rises, because at release with 600 uA the sink needs about 1 us to
-* take over and INP otherwise ran above VDD meanwhile.
-xcf      VDD      VBCG     vf       VSS  sky130_fd_pr__nfet_01v8_lvt  l=0.15  w=0.42  nf=1   ad=0.12  as=0.12  pd=1.42  ps=1.42
+* CG gate line, about 0.1 V above INP. The amplifier holds INP some 30 mV
+* above vf with its own NMOS, and takes the whole ones current of the
+* brightest light while DONE is low. It stays on after DONE rises to catch
+* the release and fast light steps, so its pair is low-threshold and its
+* tail 10 uA: a step of 300 uA in 10 ns leaves it some 10 ns to respond.
+* The follower's gate is filtered, because a fast rise of INP lifts the CG
+* gate line through the CG devices and vf with it, which delayed the trip.
+xcfr     VBCG     vbcgf    VSS      sky130_fd_pr__res_xhigh_po_0p35  l=17.5   $ 100 kOhm, 50 ns with xcfc
+xcfc     vbcgf    VSS      sky130_fd_pr__cap_mim_m3_1       w=16 l=16
+xcf      VDD      vbcgf    vf       VSS  sky130_fd_pr__nfet_01v8_lvt  l=0.15  w=0.42  nf=1   ad=0.12  as=0.12  pd=1.42  ps=1.42
 xcs      vf       vcsn     VSS      VSS  sky130_fd_pr__nfet_01v8  l=2     w=4     nf=1   ad=1.16  as=1.16  pd=8.58  ps=8.58   $ 0.25 uA follower load
 xcsd     vcsn     vcsn     VSS      VSS  sky130_fd_pr__nfet_01v8  l=2     w=4     nf=1   ad=1.16  as=1.16  pd=8.58  ps=8.58
 xcsp     vcsn     nbp      VDD      VDD  sky130_fd_pr__pfet_01v8  l=4     w=0.42  nf=1   ad=0.12  as=0.12  pd=1.42  ps=1.42   $ about 0.25 uA
 
-xqt      qtail    nbp      VDD      VDD  sky130_fd_pr__pfet_01v8  l=2     w=2     nf=1   ad=0.58  as=0.58  pd=4.58  ps=4.58   $ 2 uA
-xq1      qmir     INP      qtail    VDD  sky130_fd_pr__pfet_01v8  l=0.5   w=4     nf=1   ad=1.16  as=1.16  pd=8.58  ps=8.58   $ four times xq2, so it trips some 45 mV above vf
-xq2      qgate    vf       qtail    VDD  sky130_fd_pr__pfet_01v8  l=0.5   w=1     nf=1   ad=0.29  as=0.29  pd=2.58  ps=2.58
-xq3      qmir     qmir     VSS      VSS  sky130_fd_pr__nfet_01v8  l=0.5   w=1     nf=1   ad=0.29  as=0.29  pd=2.58  ps=2.58
-xq4      qgate    qmir     VSS      VSS  sky130_fd_pr__nfet_01v8  l=0.5   w=1     nf=1   ad=0.29  as=0.29  pd=2.58  ps=2.58
+xqt      qtail    nbp      VDD      VDD  sky130_fd_pr__pfet_01v8  l=2     w=10    nf=5   ad=1.45  as=1.74  pd=12.9  ps=15.5   $ 10 uA
+xq1      qmir     INP      qtail    VDD  sky130_fd_pr__pfet_01v8_lvt  l=0.5   w=2     nf=1   ad=0.58  as=0.58  pd=4.58  ps=4.58   $ twice xq2, so it trips above vf; low threshold keeps the tail saturated when INP runs up
+xq2      qgate    vf       qtail    VDD  sky130_fd_pr__pfet_01v8_lvt  l=0.5   w=1     nf=1   ad=0.29  as=0.29  pd=2.58  ps=2.58
+xq3      qmir     qmir     VSS      VSS  sky130_fd_pr__nfet_01v8  l=0.5   w=4     nf=1   ad=1.16  as=1.16  pd=8.58  ps=8.58
+xq4      qgate    qmir     VSS      VSS  sky130_fd_pr__nfet_01v8  l=0.5   w=4     nf=1   ad=1.16  as=1.16  pd=8.58  ps=8.58
 xqc      INP      qgate    VSS      VSS  sky130_fd_pr__nfet_01v8  l=0.15  w=20    nf=4   ad=2.9   as=3.6   pd=23.2  ps=28.8   $ 1.1 mA at 0.3 V of VDS
 xqcd     INN      VSS      VSS      VSS  sky130_fd_pr__nfet_01v8  l=0.15  w=20    nf=4   ad=2.9   as=3.6   pd=23.2  ps=28.8   $ held off, matches xqc
 
