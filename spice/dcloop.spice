@@ -24,8 +24,8 @@ xpr      cross    nbp      VDD      VDD  sky130_fd_pr__pfet_01v8  l=6.8   w=0.84
 * 0.5 V swing of a clipped 600 uA pattern is averaged ahead of them. With
 * the pairs' gates the pole sits near 6 MHz, well above the low corner. The
 * resistors also keep that gate capacitance off OUTP and OUTN.
-xavp     OUTP     avgp     VSS      sky130_fd_pr__res_xhigh_po_0p35  l=8.75   $ 50 kOhm
-xavn     OUTN     avgn     VSS      sky130_fd_pr__res_xhigh_po_0p35  l=8.75
+xavp     OUTP     avgp     VSS      sky130_fd_pr__res_high_po  w=0.35  l=50   $ 50 kOhm; the xhigh_po model's body source overflowed during gmin stepping
+xavn     OUTN     avgn     VSS      sky130_fd_pr__res_high_po  w=0.35  l=50
 xavcp    avgp     VSS      sky130_fd_pr__cap_mim_m3_1       w=11 l=11   $ 0.25 pF, the pairs' gates add the rest
 xavcn    avgn     VSS      sky130_fd_pr__cap_mim_m3_1       w=11 l=11
 
@@ -88,7 +88,7 @@ xht      hsense   vint     VSS      VSS  sky130_fd_pr__nfet_01v8_lvt  l=0.5   w=
 xhs      hsense   nbp      VDD      VDD  sky130_fd_pr__pfet_01v8  l=6.8   w=0.84  nf=1   ad=0.24  as=0.24  pd=2.26  ps=2.26   $ copy of xpr, so the hold tracks the crossover at every corner
 xhn      hgate    hsense   VSS      VSS  sky130_fd_pr__nfet_01v8  l=0.5   w=1     nf=1   ad=0.29  as=0.29  pd=2.58  ps=2.58
 xhl      hgate    nbp      VDD      VDD  sky130_fd_pr__pfet_01v8  l=2     w=2     nf=1   ad=0.58  as=0.58  pd=4.58  ps=4.58   $ 2 uA load turns xhp off within a few ns
-xhi      hlim     nbp      VDD      VDD  sky130_fd_pr__pfet_01v8  l=2     w=80    nf=16  ad=11.6  as=12.3  pd=92.6  ps=98.4   $ 80 uA at most, for slow_cold
+xhi      hlim     nbp      VDD      VDD  sky130_fd_pr__pfet_01v8  l=2     w=20    nf=4   ad=2.9   as=3.6   pd=23.2  ps=28.8   $ 20 uA at most, which the slow sense stops without overshoot; a larger gate held nbp up at power-up
 xhe      hsrc     DONE     hlim     VDD  sky130_fd_pr__pfet_01v8  l=0.15  w=4     nf=1   ad=1.16  as=1.16  pd=8.58  ps=8.58   $ off once DONE rises
 xhp      vint     hgate    hsrc     VDD  sky130_fd_pr__pfet_01v8  l=0.5   w=2     nf=1   ad=0.58  as=0.58  pd=4.58  ps=4.58
 xhd      vint     VBN      hdis     VSS  sky130_fd_pr__nfet_01v8  l=1     w=0.42  nf=1   ad=0.12  as=0.12  pd=1.42  ps=1.42   $ about 1 uA against which xhp regulates; more drags vint down during the search
@@ -186,14 +186,14 @@ xspd     INP      VSS      VSS      VSS  sky130_fd_pr__nfet_01v8  l=0.5   w=21  
 * tail 10 uA: a step of 300 uA in 10 ns leaves it some 10 ns to respond.
 * The follower's gate is filtered, because a fast rise of INP lifts the CG
 * gate line through the CG devices and vf with it, which delayed the trip.
-xcfr     VBCG     vbcgf    VSS      sky130_fd_pr__res_xhigh_po_0p35  l=17.5   $ 100 kOhm, 50 ns with xcfc
+xcfr     VBCG     vbcgf    VSS      sky130_fd_pr__res_high_po  w=0.35  l=100   $ 100 kOhm, 50 ns with xcfc
 xcfc     vbcgf    VSS      sky130_fd_pr__cap_mim_m3_1       w=16 l=16
 xcf      VDD      vbcgf    vf       VSS  sky130_fd_pr__nfet_01v8_lvt  l=0.15  w=0.42  nf=1   ad=0.12  as=0.12  pd=1.42  ps=1.42
 xcs      vf       vcsn     VSS      VSS  sky130_fd_pr__nfet_01v8  l=2     w=4     nf=1   ad=1.16  as=1.16  pd=8.58  ps=8.58   $ 0.25 uA follower load
 xcsd     vcsn     vcsn     VSS      VSS  sky130_fd_pr__nfet_01v8  l=2     w=4     nf=1   ad=1.16  as=1.16  pd=8.58  ps=8.58
 xcsp     vcsn     nbp      VDD      VDD  sky130_fd_pr__pfet_01v8  l=4     w=0.42  nf=1   ad=0.12  as=0.12  pd=1.42  ps=1.42   $ about 0.25 uA
 
-xqt      qtail    nbp      VDD      VDD  sky130_fd_pr__pfet_01v8  l=2     w=10    nf=5   ad=1.45  as=1.74  pd=12.9  ps=15.5   $ 10 uA
+xqt      qtail    nbp      VDD      VDD  sky130_fd_pr__pfet_01v8  l=0.5   w=2.5   nf=1   ad=0.73  as=0.73  pd=5.58  ps=5.58   $ about 10 uA, short for the same reason
 xq1      qmir     INP      qtail    VDD  sky130_fd_pr__pfet_01v8_lvt  l=0.5   w=2     nf=1   ad=0.58  as=0.58  pd=4.58  ps=4.58   $ twice xq2, so it trips above vf; low threshold keeps the tail saturated when INP runs up
 xq2      qgate    vf       qtail    VDD  sky130_fd_pr__pfet_01v8_lvt  l=0.5   w=1     nf=1   ad=0.29  as=0.29  pd=2.58  ps=2.58
 xq3      qmir     qmir     VSS      VSS  sky130_fd_pr__nfet_01v8  l=0.5   w=4     nf=1   ad=1.16  as=1.16  pd=8.58  ps=8.58

@@ -221,14 +221,21 @@ which is SystemVerilog run in co-simulation.
 | Block        | File                   | Contents                                                        |
 |--------------|------------------------|-----------------------------------------------------------------|
 | bias         | spice/bias.spice       | beta multiplier on res_high_po, start-up with pull-downs on VBP and IDAC, PMOS mirror outputs, NMOS sink IDAC |
-| tia_input    | spice/tia_input.spice  | low-threshold CG pair, 2 x 0.5 pF MIM Cc, 40 kOhm RG, 1.3 kOhm RD, degenerated sinks, gate-bias replica (drawn) |
+| tia_input    | spice/tia_input.spice  | low-threshold CG pair, 2 x 0.5 pF MIM Cc, 40 kOhm RG, 1.3 kOhm RD, degenerated sinks, gate-bias replica; in HL a second pair of sinks, RD twins behind PMOS switches and a quarter of the replica (drawn) |
 | postamp      | spice/postamp.spice    | NMOS pair, res_high_po loads, tail sink (drawn)                 |
 | buffer       | spice/buffer.spice     | low-threshold NMOS source followers with sinks                  |
 | dac          | spice/dac.spice        | filtered cell rail, local diode, 6 binary PMOS bits of unit half cells, half unit steered by DONE, steering switches |
 | comparator   | spice/comparator.spice | PMOS-input StrongARM, NOR set-reset latch                       |
 | cal_sar      | rtl/cal_sar.sv         | wait 24 cycles, 3 cycles a bit, freeze and done                 |
-| dcloop       | spice/dcloop.spice     | integrator, INP sink, INN sink by a starved twin, RSSI mirror, held-off copies, input clamps, hold while DONE is low |
+| dcloop       | spice/dcloop.spice     | averaged outputs, integrator with slew boost, INP sink, INN sink by a starved twin, RSSI copy with its drain held at INP, held-off copies, input hold, HL detector with hysteresis |
 | top level    | spice/jeltia.spice     | jeltia_core (analog) and jeltia (with spice/cal_logic.spice)    |
+
+Inside the core, dcloop drives one port of tia_input that does not leave the
+part, given in the following table.
+
+| Port | From   | To        | Function                                                        |
+|------|--------|-----------|-----------------------------------------------------------------|
+| HL   | dcloop | tia_input | high-light mode: high from the set point of the INP sink current until its clear point, low while DONE is low |
 
 `spice/cal_logic.spice` runs `cal_sar` in Icarus through d_cosim behind
 the wrapper `rtl/cal_sar_cosim.sv`, with 100 ps bridges and a
@@ -277,7 +284,8 @@ the measurements in `jeltia/measure.py` and their tests in `tests/`.
 | light      | benches/light.sp     | offset_mv after a search with 45 and then 600 uA of light, light on and off |
 | lowcut     | benches/lowcut.sp    | low_corner_khz, peaking_db, phase_deg (the lower) and phase_high_deg (the higher) at 11 and 600 uA |
 | lightstep  | benches/lightstep.sp | settle_us after a 10 % light step at 150 and 600 uA              |
-| eye        | benches/eye.sp       | eye_opening_mv, eye_width_ui about a zero threshold, reverse_bias_v, rssi_pattern_db, rssi_hold_db (RSSI movement over the microsecond before the 600 uA eye), PRBS7 at ER 9 dB, 11, 150 and 600 uA |
+| eye        | benches/eye.sp       | eye_opening_mv, eye_width_ui about a zero threshold at 11, 150 (LL) and 600 uA, band_opening_mv, band_width_ui in LL at 0.98 of the HL set point and in HL at 1.02 of its clear point (hl_set_ua, hl_clear_ua, found by bisection with the mode held), reverse_bias_v, rssi_pattern_db; the 600 uA eye fails where the RSSI moved more than 0.1 dB over the microsecond before it (rssi_hold_db), PRBS7 at ER 9 dB |
+| hl         | benches/hl.sp        | hl_changes_up, hl_changes_down, settle_us on light steps from 100 to 400 uA and back with 10 ns edges, acquire_us after DONE rises at the end of a search with 600 uA, reverse_bias_v over both |
 | step       | benches/step.sp      | overshoot_pct (worst of OUTP-OUTN and INP-INN), cm_peak_mv, at the trimmed code |
 | startup    | benches/startup.sp   | settle_ns of every bias branch, IDAC and the DAC MSB cell, whole core at mid-code |
 | headroom   | benches/headroom.sp  | margin_mv (smallest saturation margin, and the device), common modes and offsets at the trimmed code, at the crossings |
