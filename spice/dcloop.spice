@@ -84,14 +84,14 @@ xhbs     vint     bsink    VSS      VSS  sky130_fd_pr__nfet_01v8  l=1     w=2   
 * xc then carry 1.25 times that reference, so the INN sink is off, and the
 * INP sink keeps little current into the release. The integrator is off
 * meanwhile, and the loop is released from that state.
-xht      hsense   vint     VSS      VSS  sky130_fd_pr__nfet_01v8_lvt  l=0.5   w=64    nf=16  ad=9.28  as=9.86  pd=74.2  ps=78.9   $ 0.8 of the INP sink
-xhs      hsense   nbp      VDD      VDD  sky130_fd_pr__pfet_01v8  l=6.8   w=0.84  nf=1   ad=0.24  as=0.24  pd=2.26  ps=2.26   $ copy of xpr, so the hold tracks the crossover at every corner
+xht      hsense   vint     VSS      VSS  sky130_fd_pr__nfet_01v8_lvt  l=0.5   w=48    nf=12  ad=6.96  as=7.54  pd=55.7  ps=61.2
+xhs      hsense   nbp      VDD      VDD  sky130_fd_pr__pfet_01v8  l=2.7   w=0.42  nf=1   ad=0.12  as=0.12  pd=1.42  ps=1.42   $ 0.3 uA
 xhn      hgate    hsense   VSS      VSS  sky130_fd_pr__nfet_01v8  l=0.5   w=1     nf=1   ad=0.29  as=0.29  pd=2.58  ps=2.58
 xhl      hgate    nbp      VDD      VDD  sky130_fd_pr__pfet_01v8  l=2     w=2     nf=1   ad=0.58  as=0.58  pd=4.58  ps=4.58   $ 2 uA load turns xhp off within a few ns
-xhi      hlim     nbp      VDD      VDD  sky130_fd_pr__pfet_01v8  l=2     w=20    nf=4   ad=2.9   as=3.6   pd=23.2  ps=28.8   $ 20 uA at most, which the slow sense stops without overshoot; a larger gate held nbp up at power-up
+xhi      hlim     nbp      VDD      VDD  sky130_fd_pr__pfet_01v8  l=0.5   w=20    nf=4   ad=2.9   as=3.6   pd=23.2  ps=28.8   $ trial
 xhe      hsrc     DONE     hlim     VDD  sky130_fd_pr__pfet_01v8  l=0.15  w=4     nf=1   ad=1.16  as=1.16  pd=8.58  ps=8.58   $ off once DONE rises
 xhp      vint     hgate    hsrc     VDD  sky130_fd_pr__pfet_01v8  l=0.5   w=2     nf=1   ad=0.58  as=0.58  pd=4.58  ps=4.58
-xhd      vint     VBN      hdis     VSS  sky130_fd_pr__nfet_01v8  l=1     w=0.42  nf=1   ad=0.12  as=0.12  pd=1.42  ps=1.42   $ about 1 uA against which xhp regulates; more drags vint down during the search
+xhd      vint     VBN      hdis     VSS  sky130_fd_pr__nfet_01v8  l=1     w=0.42  nf=1   ad=0.12  as=0.12  pd=1.42  ps=1.42   $ trial 1 uA
 xhde     hdis     doneb    VSS      VSS  sky130_fd_pr__nfet_01v8  l=0.15  w=0.42  nf=1   ad=0.12  as=0.12  pd=1.42  ps=1.42
 xhip     doneb    DONE     VDD      VDD  sky130_fd_pr__pfet_01v8  l=0.15  w=0.84  nf=1   ad=0.24  as=0.24  pd=2.26  ps=2.26
 xhin     doneb    DONE     VSS      VSS  sky130_fd_pr__nfet_01v8  l=0.15  w=0.42  nf=1   ad=0.12  as=0.12  pd=1.42  ps=1.42
