@@ -24,8 +24,8 @@ xpr      cross    nbp      VDD      VDD  sky130_fd_pr__pfet_01v8  l=6.8   w=0.84
 * 0.5 V swing of a clipped 600 uA pattern is averaged ahead of them. With
 * the pairs' gates the pole sits near 6 MHz, well above the low corner. The
 * resistors also keep that gate capacitance off OUTP and OUTN.
-xavp     OUTP     avgp     VSS      sky130_fd_pr__res_high_po  w=0.35  l=50   $ 50 kOhm; the xhigh_po model's body source overflowed during gmin stepping
-xavn     OUTN     avgn     VSS      sky130_fd_pr__res_high_po  w=0.35  l=50
+xavp     OUTP     avgp     VSS      sky130_fd_pr__res_high_po  w=0.35  l=25   $ 25 kOhm; the xhigh_po model's body source overflowed during gmin stepping
+xavn     OUTN     avgn     VSS      sky130_fd_pr__res_high_po  w=0.35  l=25
 xavcp    avgp     VSS      sky130_fd_pr__cap_mim_m3_1       w=11 l=11   $ 0.25 pF, the pairs' gates add the rest
 xavcn    avgn     VSS      sky130_fd_pr__cap_mim_m3_1       w=11 l=11
 
@@ -35,8 +35,8 @@ xavcn    avgn     VSS      sky130_fd_pr__cap_mim_m3_1       w=11 l=11
 * A low-threshold PMOS pair in weak inversion suits the output common mode of 0.4 to
 * 0.9 V. Its drain on the OUTN side is the integrator node, so vint rises
 * while OUTP sits above OUTN.
-xia      mirror   avgp     tail     VDD  sky130_fd_pr__pfet_01v8_lvt  l=8     w=20    nf=4   ad=2.9   as=3.6   pd=23.2  ps=28.8   $ long against DIBL between its unequal drains
-xib      vint     avgn     tail     VDD  sky130_fd_pr__pfet_01v8_lvt  l=8     w=20    nf=4   ad=2.9   as=3.6   pd=23.2  ps=28.8
+xia      mirror   avgp     tail     VDD  sky130_fd_pr__pfet_01v8_lvt  l=8     w=60    nf=12  ad=8.7   as=9.28  pd=69.6  ps=74.2   $ long against DIBL between its unequal drains; wide for a small VSG, which leaves the tail source its margin
+xib      vint     avgn     tail     VDD  sky130_fd_pr__pfet_01v8_lvt  l=8     w=60    nf=12  ad=8.7   as=9.28  pd=69.6  ps=74.2
 xla      mirror   mirror   VSS      VSS  sky130_fd_pr__nfet_01v8  l=8     w=1     nf=1   ad=0.29  as=0.29  pd=2.58  ps=2.58   $ near strong inversion, under the pair's gm; mirror pole near 2 MHz
 xlb      vint     mirror   VSS      VSS  sky130_fd_pr__nfet_01v8  l=8     w=1     nf=1   ad=0.29  as=0.29  pd=2.58  ps=2.58
 
@@ -88,10 +88,10 @@ xht      hsense   vint     VSS      VSS  sky130_fd_pr__nfet_01v8_lvt  l=0.5   w=
 xhs      hsense   nbp      VDD      VDD  sky130_fd_pr__pfet_01v8  l=2.7   w=0.42  nf=1   ad=0.12  as=0.12  pd=1.42  ps=1.42   $ 0.3 uA
 xhn      hgate    hsense   VSS      VSS  sky130_fd_pr__nfet_01v8  l=0.5   w=1     nf=1   ad=0.29  as=0.29  pd=2.58  ps=2.58
 xhl      hgate    nbp      VDD      VDD  sky130_fd_pr__pfet_01v8  l=2     w=2     nf=1   ad=0.58  as=0.58  pd=4.58  ps=4.58   $ 2 uA load turns xhp off within a few ns
-xhi      hlim     nbp      VDD      VDD  sky130_fd_pr__pfet_01v8  l=0.5   w=20    nf=4   ad=2.9   as=3.6   pd=23.2  ps=28.8   $ trial
+xhi      hlim     nbp      VDD      VDD  sky130_fd_pr__pfet_01v8  l=0.5   w=20    nf=4   ad=2.9   as=3.6   pd=23.2  ps=28.8   $ W/L of 40 on a small gate: an 80 um, l = 2 device held nbp up at power-up
 xhe      hsrc     DONE     hlim     VDD  sky130_fd_pr__pfet_01v8  l=0.15  w=4     nf=1   ad=1.16  as=1.16  pd=8.58  ps=8.58   $ off once DONE rises
 xhp      vint     hgate    hsrc     VDD  sky130_fd_pr__pfet_01v8  l=0.5   w=2     nf=1   ad=0.58  as=0.58  pd=4.58  ps=4.58
-xhd      vint     VBN      hdis     VSS  sky130_fd_pr__nfet_01v8  l=1     w=0.42  nf=1   ad=0.12  as=0.12  pd=1.42  ps=1.42   $ trial 1 uA
+xhd      vint     VBN      hdis     VSS  sky130_fd_pr__nfet_01v8  l=1     w=0.42  nf=1   ad=0.12  as=0.12  pd=1.42  ps=1.42   $ about 1 uA against which xhp regulates; more drags vint down during the search
 xhde     hdis     doneb    VSS      VSS  sky130_fd_pr__nfet_01v8  l=0.15  w=0.42  nf=1   ad=0.12  as=0.12  pd=1.42  ps=1.42
 xhip     doneb    DONE     VDD      VDD  sky130_fd_pr__pfet_01v8  l=0.15  w=0.84  nf=1   ad=0.24  as=0.24  pd=2.26  ps=2.26
 xhin     doneb    DONE     VSS      VSS  sky130_fd_pr__nfet_01v8  l=0.15  w=0.42  nf=1   ad=0.12  as=0.12  pd=1.42  ps=1.42
@@ -118,8 +118,8 @@ xrsr7    rsd7     rsd8     VSS      sky130_fd_pr__res_high_po_5p73   l=1.76
 xrsr8    rsd8     rsd9     VSS      sky130_fd_pr__res_high_po_5p73   l=1.76
 xrsr9    rsd9     VSS      VSS      sky130_fd_pr__res_high_po_5p73   l=1.76
 xrc      rssim    rgate    rscopy   VSS  sky130_fd_pr__nfet_01v8_lvt  l=0.5   w=40    nf=8   ad=5.8   as=6.5   pd=46.4  ps=52.2   $ wide, so rgate stays low at 60 uA
-xrd      rssim    rssim    VDD      VDD  sky130_fd_pr__pfet_01v8_lvt  l=4     w=80    nf=16  ad=11.6  as=12.3  pd=92.6  ps=98.4   $ low threshold leaves the cascode 0.3 V at 60 uA and slow_cold; long against DIBL in weak inversion
-xro      RSSI     rssim    VDD      VDD  sky130_fd_pr__pfet_01v8_lvt  l=4     w=80    nf=16  ad=11.6  as=12.3  pd=92.6  ps=98.4
+xrd      rssim    rssim    VDD      VDD  sky130_fd_pr__pfet_01v8_lvt  l=8     w=160   nf=32  ad=23.2  as=23.9  pd=185   ps=191    $ low threshold leaves the cascode 0.3 V at 60 uA and slow_cold; l = 8 against DIBL in weak inversion, where xro's drain sits 1 V lower
+xro      RSSI     rssim    VDD      VDD  sky130_fd_pr__pfet_01v8_lvt  l=8     w=160   nf=32  ad=23.2  as=23.9  pd=185   ps=191
 
 * The amplifier holds the copy's drain at V(INP) through the cascode xrc.
 * Its INP gate is small, because a wide PMOS gate on INP couples the
@@ -128,8 +128,8 @@ xro      RSSI     rssim    VDD      VDD  sky130_fd_pr__pfet_01v8_lvt  l=4     w=
 xrat     ratail   nbp      VDD      VDD  sky130_fd_pr__pfet_01v8  l=2     w=2     nf=1   ad=0.58  as=0.58  pd=4.58  ps=4.58   $ 2 uA
 xra1     ramir    INP      ratail   VDD  sky130_fd_pr__pfet_01v8_lvt  l=0.5   w=0.42  nf=1   ad=0.12  as=0.12  pd=1.42  ps=1.42   $ smallest gate on INP; low threshold keeps the tail saturated
 xra2     raout    rscopy   ratail   VDD  sky130_fd_pr__pfet_01v8_lvt  l=0.5   w=0.42  nf=1   ad=0.12  as=0.12  pd=1.42  ps=1.42
-xra3     ramir    ramir    VSS      VSS  sky130_fd_pr__nfet_01v8  l=1     w=1     nf=1   ad=0.29  as=0.29  pd=2.58  ps=2.58
-xra4     raout    ramir    VSS      VSS  sky130_fd_pr__nfet_01v8  l=1     w=1     nf=1   ad=0.29  as=0.29  pd=2.58  ps=2.58
+xra3     ramir    ramir    VSS      VSS  sky130_fd_pr__nfet_01v8  l=1     w=4     nf=1   ad=1.16  as=1.16  pd=8.58  ps=8.58   $ weak inversion, so raout keeps its margin in the dark
+xra4     raout    ramir    VSS      VSS  sky130_fd_pr__nfet_01v8  l=1     w=4     nf=1   ad=1.16  as=1.16  pd=8.58  ps=8.58
 xrac     raout    VSS      sky130_fd_pr__cap_mim_m3_1       w=22 l=22   $ 1 pF, dominant pole, well below the copy drain's in the dark
 xrf      VSS      raout    rgate    rgate  sky130_fd_pr__pfet_01v8_lvt  l=0.5   w=1     nf=1   ad=0.29  as=0.29  pd=2.58  ps=2.58   $ body on its source for a small VSG
 xrfs     rgate    nbp      VDD      VDD  sky130_fd_pr__pfet_01v8  l=2     w=2     nf=1   ad=0.58  as=0.58  pd=4.58  ps=4.58   $ 2 uA
@@ -142,7 +142,7 @@ xrfs     rgate    nbp      VDD      VDD  sky130_fd_pr__pfet_01v8  l=2     w=2   
 * together, so VGS is the unit's), so the thresholds track the CG current.
 * While HL is low, xhmx adds to xhmr and sets the set point near 13 units
 * of the INP sink; HL clears near 8 units.
-xhmc     hlsense  rssim    VDD      VDD  sky130_fd_pr__pfet_01v8_lvt  l=4     w=40    nf=8   ad=5.8   as=6.5   pd=46.4  ps=52.2   $ half of xro
+xhmc     hlsense  rssim    VDD      VDD  sky130_fd_pr__pfet_01v8_lvt  l=8     w=80    nf=16  ad=11.6  as=12.3  pd=92.6  ps=98.4   $ half of xro
 xhmr     hlsense  VBN_TIA  hclr     VSS  sky130_fd_pr__nfet_01v8  l=0.5   w=1.64  nf=1   ad=0.48  as=0.48  pd=3.9   ps=3.9    $ 0.41 of a unit
 xhmrr    hclr     VSS      VSS      sky130_fd_pr__res_high_po  w=0.35  l=22.7
 xhmx     hextra   VBN_TIA  hset     VSS  sky130_fd_pr__nfet_01v8  l=0.5   w=1     nf=1   ad=0.29  as=0.29  pd=2.58  ps=2.58   $ 0.25 of a unit
