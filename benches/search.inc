@@ -23,13 +23,15 @@ alter vd5 dc = 0
 * ----------------------------------------------------------------------------
 * The bit under trial is set and kept while the comparator, strobed once
 * from the operating point, still reports OUTP above OUTN. The latch is
-* read 2 ns after the strobe falls, as it holds the decision. Control
+* read 2 ns after the strobe falls, as it holds the decision. Each trial
+* runs on the 50 ps step of the comparator bench, which moves the threshold
+* by some 0.2 uV against a 20 ps step at 60 % of the cost. Control
 * variables carry the code across the plots that each run makes.
 set code = 0
 set weight = 32
 foreach source vd5 vd4 vd3 vd2 vd1 vd0
   alter $source dc = $supply
-  tran 20p 14n
+  tran 50p 14n
   let decision = v(DECISION)[length(v(DECISION)) - 1]
   if decision > $supply / 2
     let next = $code + $weight
