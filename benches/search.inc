@@ -25,7 +25,7 @@ alter vd5 dc = 0
 * from the operating point, still reports OUTP above OUTN. The latch is
 * read 2 ns after the strobe falls, as it holds the decision. Each trial
 * runs on the 50 ps step of the comparator bench, which moves the threshold
-* by some 0.2 uV against a 20 ps step at 60 % of the cost. Control
+* by some 0.2 uV against a 20 ps step at two thirds of the cost. Control
 * variables carry the code across the plots that each run makes.
 set code = 0
 set weight = 32
