@@ -403,7 +403,7 @@ unless a command is named.
      - ``make dummy-steps``: model within 0.3 dB of the psr bench from
        180 to 220 fF; ``tests/test_model.py``.
 
-4. Review of the light mode
+7. Review of the light mode
 ===========================
 
 The light mode was worked through against the receive range of
@@ -475,7 +475,7 @@ so with its best figure.
      - light_phase row (the fault's target) and light_step row, every
        corner.
 
-5. Review of the chosen overload means and the two-sided loop
+8. Review of the chosen overload means and the two-sided loop
 =============================================================
 
 One reviewer read the specification, the light mode of the plan and the
@@ -546,7 +546,7 @@ and what became of them, are given in the table.
        sample, ``signoff sim``).
      - light_peaking, light_low_corner, light_step rows.
 
-6. Review of the high-light mode
+9. Review of the high-light mode
 ================================
 
 The light mode was first built with passive clamps as its overload means.
@@ -556,8 +556,11 @@ clipping is asymmetric. A gain step in a high-light mode (HL) was then
 planned, and one reviewer read that plan and the built netlists and ran
 short checks of the nominal sample with HL emulated. A first cut of HL
 was then built and drawn, and is not in the netlists, because it broke two
-crossing rows (``doc/notes/high_light_first_cut.rst``). The table gives the
-five faults found.
+crossing rows (``doc/notes/high_light_first_cut.rst``). A second cut on
+the whole core met the eye, RSSI-pattern, HL-change and step rows at every
+corner and failed the offset after calibration at slow_cold, so it is not
+in the netlists either (``doc/notes/high_light_second_cut.rst``). The table
+gives the five faults found.
 
 .. list-table::
    :header-rows: 1
@@ -611,8 +614,8 @@ five faults found.
        light_supply_rejection row.
      - light_supply_rejection row, 10 samples.
 
-7. Review of the landed light mode
-==================================
+10. Review of the landed light mode
+===================================
 
 The landed light mode was read and rerun on a clean clone: the CI run, the
 dcloop netlist, the 600 uA eye at tt and slow_hot, a link run with light

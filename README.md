@@ -158,44 +158,47 @@ under `$FLOW_HOME` with their OpenROAD and Yosys, and the SKY130 PDK under
 `$PDK_ROOT`. Only a last line of SIGNOFF PASS from `signoff run` is signed
 off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
-The whole of `.ci/run` on a clean clone of commit 1035cab, with an empty
-HOME and under `taskset -c 0,1` (two cores), took 89 min 58 s of wall time
-and 174 core-minutes of user time, and ended green. Of that, `make test`
-took about 7 minutes, the rows of `signoff/crossings.toml` 613 s, the rows
-of `signoff/jeltia.toml` 4417 s, its five planted faults 280 s, and
-`signoff/postamp.toml` and `signoff/tia_input.toml` under a minute each.
-The core-seconds of each bench in that run are given below, from `make
-times RUN="build/signoff/crossings build/signoff/jeltia"` (the time from
-each deck to its log, so each run's start-up is counted).
+The whole of `.ci/run` on a clean clone of commit 75f1c24, with an empty
+HOME and under `taskset -c 0,1` (two cores), took 71 min 4 s of wall time
+and 137 core-minutes of user time, and ended green. Of that, the rows of `signoff/crossings.toml` took
+518 s, the rows of `signoff/jeltia.toml` 3495 s and its five planted faults
+190 s, which leaves about a minute for `make test`, `signoff/postamp.toml`
+and `signoff/tia_input.toml`. The search's trials now run on a 50 ps step
+and read the supply from its source, which took the whole run down from
+89 min 58 s (commit 1035cab); the worst figures of the rows still unmet
+came out as in that run. The core-seconds of each bench
+in that run are given below, from `make times RUN="build/signoff/crossings
+build/signoff/jeltia"` (the time from each deck to its log, so each run's
+start-up is counted).
 
 | Configuration | Bench | Runs | Seconds a run | Core-seconds |
 |---|---|---|---|---|
-| crossings | ac | 4 | 12 | 49 |
-| crossings | comparator | 10 | 20 | 204 |
-| crossings | eye | 4 | 132 | 527 |
-| crossings | headroom | 10 | 12 | 119 |
-| crossings | light | 4 | 25 | 98 |
+| crossings | ac | 4 | 8 | 30 |
+| crossings | comparator | 10 | 20 | 196 |
+| crossings | eye | 4 | 122 | 487 |
+| crossings | headroom | 10 | 7 | 72 |
+| crossings | light | 4 | 16 | 64 |
 | crossings | noise | 4 | 1 | 5 |
-| crossings | psr | 4 | 16 | 66 |
+| crossings | psr | 4 | 12 | 46 |
 | crossings | startup | 4 | 4 | 17 |
-| crossings | step | 4 | 29 | 117 |
-| jeltia | ac | 4 | 14 | 54 |
-| jeltia | comparator | 40 | 21 | 859 |
-| jeltia | eye | 4 | 149 | 595 |
-| jeltia | flow | 1 | 94 | 94 |
-| jeltia | light | 40 | 28 | 1104 |
-| jeltia | lightstep | 4 | 24 | 98 |
-| jeltia | link | 41 | 51 | 2085 |
-| jeltia | logic | 1 | 7 | 7 |
-| jeltia | lowcut | 4 | 15 | 60 |
-| jeltia | model | 44 | 51 | 2246 |
-| jeltia | noise | 8 | 1 | 12 |
-| jeltia | plain | 4 | 11 | 43 |
-| jeltia | psr | 81 | 16 | 1307 |
+| crossings | step | 4 | 24 | 98 |
+| jeltia | ac | 4 | 8 | 33 |
+| jeltia | comparator | 40 | 19 | 763 |
+| jeltia | eye | 4 | 101 | 402 |
+| jeltia | flow | 1 | 80 | 80 |
+| jeltia | light | 40 | 13 | 534 |
+| jeltia | lightstep | 4 | 14 | 58 |
+| jeltia | link | 41 | 48 | 1987 |
+| jeltia | logic | 1 | 6 | 6 |
+| jeltia | lowcut | 4 | 7 | 27 |
+| jeltia | model | 44 | 41 | 1817 |
+| jeltia | noise | 8 | 2 | 12 |
+| jeltia | plain | 4 | 5 | 22 |
+| jeltia | psr | 81 | 12 | 978 |
 | jeltia | reset | 1 | 0 | 0 |
-| jeltia | startup | 8 | 10 | 79 |
-| jeltia | step | 4 | 26 | 102 |
-| all | | | | 9948 |
+| jeltia | startup | 8 | 11 | 89 |
+| jeltia | step | 4 | 24 | 97 |
+| all | | | | 7923 |
 
 Records too long for CI are make targets, each writing its table into
 `doc/records/` only when every run of it gave its figures:
@@ -328,7 +331,7 @@ its node where the INP sink carries about 0.5 uA, and an amplifier holds
 INP with its own NMOS against the ones of the brightest light. Passive
 low-threshold clamps, whose gate line is held by 2 pF, take the ones of an
 overload. Clamps were chosen over a gain step, and the design review
-(`doc/design_review.rst`, section 5) records why the brightest eye still
+(`doc/design_review.rst`, section 8) records why the brightest eye still
 clips. The RSSI reads the light only after a search in the dark, and a host
 requests a new search with RST_N. The model covers the dark mode only.
 
@@ -351,7 +354,12 @@ means that follows. Its first cut was built, drawn and simulated (600 uA
 eye at slow_hot 0.94 UI and 0.88 V of reverse bias, nominal sample), but
 it took the crossing bandwidth to 593 MHz and the margin of the VBCG source
 to 41.7 mV, so it is not in the netlists
-(`doc/notes/high_light_first_cut.rst`). The datasheet's section 6 gives
+(`doc/notes/high_light_first_cut.rst`). A second cut on the whole core
+(`doc/notes/high_light_second_cut.rst`, with `doc/notes/tia_high_light.rst`
+and `doc/notes/dcloop_high_light.rst`) kept the 600 uA eye at 0.96 UI and
+0.94 V of reverse bias and the RSSI over the pattern within 0.23 dB at every
+corner, but the offset after calibration reached 258 mV at slow_cold, so it
+is not in the netlists either. The datasheet's section 6 gives
 the optical range. The rows still open are listed in `signoff/pending`
 with their figures.
 
