@@ -14,7 +14,7 @@ vdone  DONE 0    0
 * one strobe from 2 ns to 12 ns in each trial, driven as the logic drives
 * it, and none once the code is frozen. The decision latch starts every
 * trial at its mid-rail operating point and falls to one side in the first
-* nanosecond, so the lead-in must not be shortened: a strobe at 0.5 ns
+* nanosecond, so the strobe must not come earlier than 2 ns: one at 0.5 ns
 * turned one decision of the light bench at tt.
 vpulse  pulse     0         pulse(0 1 2n 100p 100p 10n 100n)
 varmed  armed     0         dc 1
