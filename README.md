@@ -359,7 +359,10 @@ to 41.7 mV, so it is not in the netlists
 and `doc/notes/dcloop_high_light.rst`) kept the 600 uA eye at 0.96 UI and
 0.94 V of reverse bias and the RSSI over the pattern within 0.23 dB at every
 corner, but the offset after calibration reached 258 mV at slow_cold, so it
-is not in the netlists either. The datasheet's section 6 gives
+is not in the netlists either. Those figures come from `signoff run
+signoff/jeltia.toml` of that cut (commit a6a8113, kept on a local branch)
+on eight cores, with tia_input and postamp extracted and the other blocks
+schematic. The datasheet's section 6 gives
 the optical range. The rows still open are listed in `signoff/pending`
 with their figures.
 
