@@ -556,8 +556,11 @@ clipping is asymmetric. A gain step in a high-light mode (HL) was then
 planned, and one reviewer read that plan and the built netlists and ran
 short checks of the nominal sample with HL emulated. A first cut of HL
 was then built and drawn, and is not in the netlists, because it broke two
-crossing rows (``doc/notes/high_light_first_cut.rst``). The table gives the
-five faults found.
+crossing rows (``doc/notes/high_light_first_cut.rst``). A second cut on
+the whole core met the eye, RSSI-pattern, HL-change and step rows at every
+corner and failed the offset after calibration at slow_cold, so it is not
+in the netlists either (``doc/notes/high_light_second_cut.rst``). The table
+gives the five faults found.
 
 .. list-table::
    :header-rows: 1
