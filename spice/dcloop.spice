@@ -22,7 +22,7 @@ xpr      cross    nbp      VDD      VDD  sky130_fd_pr__pfet_01v8  l=6.8   w=0.84
 * ----------------------------------------------------------------------------
 * The integrator and boost pairs act on the sign of what they see, so the
 * 0.5 V swing of a clipped 600 uA pattern is averaged ahead of them. With
-* the pairs' gates the pole sits near 6 MHz, well above the low corner. The
+* the pairs' gates the pole sits near 5 MHz, well above the low corner. The
 * resistors also keep that gate capacitance off OUTP and OUTN.
 xavp     OUTP     avgp     VSS      sky130_fd_pr__res_high_po  w=0.35  l=25   $ 25 kOhm; the xhigh_po model's body source overflowed during gmin stepping
 xavn     OUTN     avgn     VSS      sky130_fd_pr__res_high_po  w=0.35  l=25
@@ -79,13 +79,13 @@ xhbs     vint     bsink    VSS      VSS  sky130_fd_pr__nfet_01v8  l=1     w=2   
 * ----------------------------------------------------------------------------
 * Hold while DONE is low
 * ----------------------------------------------------------------------------
-* While DONE is low, xhp charges vint until xht, 0.8 of the INP sink,
-* carries the crossover reference copied by xhs. The INP sink and its twin
-* xc then carry 1.25 times that reference, so the INN sink is off, and the
-* INP sink keeps little current into the release. The integrator is off
-* meanwhile, and the loop is released from that state.
+* While DONE is low, xhp charges vint until xht, 0.6 of the INP sink,
+* carries the current of xhs. The INP sink then carries about 0.5 uA
+* (1.2 uA at fast_cold), and its twin xc two to three times the crossover
+* reference, so the INN sink is off. The search trims that state, and the
+* loop is released from it. The integrator is off meanwhile.
 xht      hsense   vint     VSS      VSS  sky130_fd_pr__nfet_01v8_lvt  l=0.5   w=48    nf=12  ad=6.96  as=7.54  pd=55.7  ps=61.2
-xhs      hsense   nbp      VDD      VDD  sky130_fd_pr__pfet_01v8  l=2.7   w=0.42  nf=1   ad=0.12  as=0.12  pd=1.42  ps=1.42   $ 0.3 uA
+xhs      hsense   nbp      VDD      VDD  sky130_fd_pr__pfet_01v8  l=2.7   w=0.42  nf=1   ad=0.12  as=0.12  pd=1.42  ps=1.42   $ 0.3 uA at tt, 0.8 uA at fast_cold
 xhn      hgate    hsense   VSS      VSS  sky130_fd_pr__nfet_01v8  l=0.5   w=1     nf=1   ad=0.29  as=0.29  pd=2.58  ps=2.58
 xhl      hgate    nbp      VDD      VDD  sky130_fd_pr__pfet_01v8  l=2     w=2     nf=1   ad=0.58  as=0.58  pd=4.58  ps=4.58   $ 2 uA load turns xhp off within a few ns
 xhi      hlim     nbp      VDD      VDD  sky130_fd_pr__pfet_01v8  l=0.5   w=20    nf=4   ad=2.9   as=3.6   pd=23.2  ps=28.8   $ W/L of 40 on a small gate: an 80 um, l = 2 device held nbp up at power-up
