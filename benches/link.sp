@@ -33,10 +33,16 @@ rrst   RSTS   RST_N  1k
 
 xdut VDD 0 INP INN OUTP OUTN CLK RST_N DONE RSSI jeltia
 
+* A pulse on a resistor of its own puts a time point every 25 ps from
+* 1090 ns, so the steps over the bits stay as fine as the eye needs, while
+* the power-up and the search take the steps that their own edges ask for.
+vgrid  GRID   0      pulse(0 1 1090n 25p 25p 0 50p)
+rgrid  GRID   0      1k
+
 .save v(OUTP) v(OUTN) v(DONE) v(RST_N) i(vsup)
 
 .control
-tran 20p 1210n 0 50p
+tran 20p 1210n 0 1n
 let out = v(OUTP) - v(OUTN)
 let supply = -i(vsup)
 wrdata link.txt out v(DONE) v(RST_N) supply
