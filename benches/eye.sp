@@ -30,6 +30,12 @@ vforce  force  0   dc 0
 vhold   hold   0   dc 0
 sforce  xdut.xdc.hlb force hold 0 forcesw
 
+* A pulse on a resistor of its own puts a time point every 25 ps over the
+* pattern that is read (50 ps at 600 uA), and the settling before it takes
+* the steps that its own edges ask for.
+vgrid  grid   0   pulse(0 1 1 25p 25p 0 50p)
+rgrid  grid   0   1k
+
 .include $ROOT/benches/trim.inc
 
 * ----------------------------------------------------------------------------
@@ -77,8 +83,7 @@ alter vhold dc = 0
 * read. 150 uA runs in LL, as light rising from the dark leaves it. The
 * runs at 0.98 of the set point in LL and 1.02 of the clear point in HL
 * take the edges of the band where either mode holds. At 600 uA the loop
-* settles over some 2.4 us before the 25th pattern is read, on a step of
-* 100 ps at most to keep the run short.
+* settles over some 2.4 us before the 25th pattern is read.
 .control
 save v(OUTP) v(OUTN) v(INP) v(RSSI) v(xdut.hl)
 foreach run 1 2 3 4 5
@@ -112,9 +117,11 @@ foreach run 1 2 3 4 5
   let rssi = v(RSSI) / 10k
   echo "rssi_dc $name $&rssi" >> eye_dc.txt
   if $run = 5
-    tran 50p 2570n 0 100p
+    alter @vgrid[pulse] = [ 0 1 2450n 50p 50p 0 100p ]
+    tran 50p 2570n 0 1n
   else
-    tran 20p 230n 0 50p
+    alter @vgrid[pulse] = [ 0 1 115n 25p 25p 0 50p ]
+    tran 20p 230n 0 1n
   end
   let out = v(OUTP) - v(OUTN)
   let input = v(INP)
