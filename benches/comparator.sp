@@ -77,7 +77,7 @@ let half = 0.5 * supply
 set half = "$&half"
 
 * offset search
-* Each trial is one strobe, read 19.5 ns after it rises. A trial counts as
+* Each trial is one strobe, read 4.5 ns after it rises. A trial counts as
 * undecided unless the StrongARM outputs have split by half the supply.
 * Keep the step at 50 ps or less, because coarser steps move the offset.
 set low = -24e-3
@@ -87,7 +87,7 @@ repeat 9
   let mid = 0.5 * ($low + $high)
   set mid = "$&mid"
   alter vdiff dc = $mid
-  tran 50p 20n
+  tran 50p 5n
   let last = length(time) - 1
   let split = abs(v(xdut.set)[last] - v(xdut.clear)[last])
   if split lt $half

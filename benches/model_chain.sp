@@ -143,7 +143,7 @@ end
 * ----------------------------------------------------------------------------
 * Comparator offset
 * ----------------------------------------------------------------------------
-* Each trial is one strobe, read 19.5 ns after it rises. The DAC is at
+* Each trial is one strobe, read 4.5 ns after it rises. The DAC is at
 * mid-code so that the core sits still.
 alter vd5 dc = $supply
 alter vd4 dc = 0
@@ -158,7 +158,7 @@ repeat 9
   let mid = 0.5 * ($low + $high)
   set mid = "$&mid"
   alter vdiff dc = $mid
-  tran 50p 20n
+  tran 50p 5n
   let last = length(time) - 1
   if v(CMP_OUT)[last] gt $supply / 2
     set high = $mid

@@ -17,7 +17,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from jeltia import measure, model  # noqa: E402
+from jeltia import measure, model, post  # noqa: E402
 
 CORNERS = ["tt", "slow_hot", "slow_cold", "fast_cold"]
 COLOURS = {"tt": "black", "slow_hot": "tab:red", "slow_cold": "tab:blue", "fast_cold": "tab:green"}
@@ -88,6 +88,41 @@ def supply_gain(run):
 
 
 # ----------------------------------------------------------------------------
+# Light runs
+# ----------------------------------------------------------------------------
+
+def rssi_transfer(run):
+    """RSSI of the nominal sample against the average photocurrent, psr deck."""
+    _, axes = plt.subplots(figsize=SIZE)
+    for corner in CORNERS:
+        levels = post.light_table(os.path.join(spec_folder(run, "psr", corner), "light.txt"), 3)
+        light = np.array(sorted(level for level in levels if level > 0))
+        rssi = np.array([levels[level][1] for level in light])
+        axes.loglog(1e6 * light, 1e6 * post.RSSI_RATIO * rssi, "o-", markersize=3,
+                    color=COLOURS[corner], label=corner)
+    ideal = np.array([5e-6, 700e-6])
+    axes.loglog(1e6 * ideal, 1e6 * ideal, color="grey", linestyle="--", linewidth=0.8, label="ideal")
+    finish(axes, "curve_rssi.png", "Average photocurrent (uA)",
+           f"{post.RSSI_RATIO:g} x RSSI (uA)")
+
+
+def eye_600ua(run, bits=127, bit_ns=0.8, start_ns=20.0, read_from=24):
+    """The 127 bits that the eye bench reads at 600 uA, ER 9 dB, tt, over two UI."""
+    path = os.path.join(spec_folder(run, "eye", "tt"), "eye_600u")
+    time, (output, _, _, _) = measure.read_table(path, 4)
+    unit = bit_ns * 1e-9
+    start = (start_ns + read_from * bits * bit_ns) * 1e-9
+    _, axes = plt.subplots(figsize=SIZE)
+    for index in range(bits - 1):
+        left = start + index * unit
+        inside = (time >= left) & (time <= left + 2 * unit)
+        axes.plot((time[inside] - left) / unit, 1e3 * output[inside], color="tab:blue",
+                  linewidth=0.5, alpha=0.5)
+    axes.plot([], [], color="tab:blue", label="600 uA average, ER 9 dB, tt")
+    finish(axes, "curve_eye_600ua.png", "Time over two bits (UI)", "OUTP - OUTN (mV)")
+
+
+# ----------------------------------------------------------------------------
 # Model runs
 # ----------------------------------------------------------------------------
 
@@ -150,7 +185,8 @@ def main(argv=None):
         return 2
     run = argv[0]
     try:
-        for plot in (transimpedance, noise_density, supply_gain, eye, bathtub, residuals):
+        for plot in (transimpedance, noise_density, supply_gain, rssi_transfer, eye_600ua, eye, bathtub,
+                     residuals):
             plot(run)
     except (measure.MeasureError, model.ModelError, OSError) as error:
         print(f"plots: {error}", file=sys.stderr)
