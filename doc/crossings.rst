@@ -46,7 +46,9 @@ The four that are not corners are defined in ``signoff/crossings.toml``.
 2. Figures
 ==========
 
-Each block's shortest bench was run once at each crossing without
+The figures of this section come from an earlier netlist, before the DC
+loop and the high-light mode were added; section 4 gives the rows of the
+present netlist. Each block's shortest bench was run once at each crossing without
 mismatch, by ``signoff sim signoff/crossings.toml BENCH --corner C
 --samples 0`` (``signoff/jeltia.toml`` for slow_cold). tia_input and
 postamp are extracted, the other blocks schematic. The columns follow the
@@ -172,3 +174,74 @@ runs:
 The transimpedance, bandwidth, noise, stability and start-up rows are
 repeated at the crossings as well, so a change that moves them there is
 caught.
+
+4. Rows in CI
+=============
+
+``signoff run signoff/crossings.toml`` in the CI run of commit 9290ba5
+(tia_input and postamp extracted, the other blocks schematic) ended SIGNOFF
+PASS. The worst of each row over the four crossings:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst
+     - Where
+   * - Saturation margin, 10 samples
+     - 50 mV min
+     - 52.6 mV
+     - ss_1v62_hot_rclow, sample 8
+   * - Transimpedance
+     - 64 dBOhm min
+     - 69.9 dBOhm
+     - ss_1v62_hot_rclow
+   * - Bandwidth
+     - 600 MHz min
+     - 627 MHz
+     - ff_1v62_hot_rchigh
+   * - Noise
+     - 450 nA max
+     - 344 nA
+     - ss_1v62_hot_rclow
+   * - Overshoot
+     - 10 % max
+     - 4.24 %
+     - ff_1v62_hot_rchigh
+   * - Start-up
+     - 300 ns max
+     - 203 ns
+     - ff_1v62_hot_rchigh, 10 ns ramp
+   * - Comparator decisions, 10 samples
+     - all right
+     - all right
+     - every crossing
+   * - Offset with 0, 11 and 600 uA of light
+     - 15 mV max
+     - 2.92 mV
+     - ff_1v62_hot_rchigh
+   * - Offset after a search with light, light on and off
+     - 15 mV max
+     - 7.40 mV
+     - ff_1v62_hot_rchigh
+   * - Eyes at 11, 150 and 600 uA: opening
+     - 20 mV min
+     - 49.1 mV
+     - ff_1v62_hot_rclow
+   * - Eyes at 11, 150 and 600 uA: width
+     - 0.75 UI min
+     - 0.963 UI
+     - ff_1v62_hot_rchigh
+   * - Lowest reverse bias in those eyes
+     - 0.8 V min
+     - 0.896 V
+     - ss_1v62_hot_rclow
+   * - Eyes at the edges of the HL band: opening
+     - 20 mV min
+     - 194 mV
+     - ff_1v98_cold_rchigh
+   * - Eyes at the edges of the HL band: width
+     - 0.75 UI min
+     - 0.963 UI
+     - ff_1v62_hot_rchigh

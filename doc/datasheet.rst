@@ -49,7 +49,7 @@ The blocks are listed in the following table.
      - Constant-gm reference with start-up, one mirror output per consumer
      - ``spice/bias.spice``
    * - tia_input
-     - Cross-coupled common-gate pair, two Cc, two RG, two RD, degenerated sinks, gate-bias replica
+     - Cross-coupled common-gate pair, two Cc, two RG, two RD, degenerated sinks, gate-bias replica; HL sinks, RD twins and switched replica part
      - ``spice/tia_input.spice``, drawn by ``layout/draw.py``
    * - postamp
      - NMOS pair with poly loads and tail sink
@@ -67,7 +67,7 @@ The blocks are listed in the following table.
      - SAR state machine, 6-bit code register, strobe and done
      - ``rtl/cal_sar.sv``
    * - dcloop
-     - Integrator of the output, INP and INN sinks, RSSI mirror, input clamps and hold
+     - Integrator of the averaged output with slew boost, INP and INN sinks, RSSI mirror, input hold, HL detector
      - ``spice/dcloop.spice``
 
 2. Pins
@@ -284,39 +284,102 @@ ratio of 9 dB.
      - 600 uA
      - -1.8 dBm
      - 0.0 dBm
+   * - HL set point, tt (corners and crossings)
+     - 230 uA (169 to 320 uA)
+     - -5.9 dBm (-7.3 to -4.5 dBm)
+     - -4.2 dBm (-5.5 to -2.7 dBm)
+   * - HL clear point, tt (corners and crossings)
+     - 143 uA (103 to 201 uA)
+     - -8.0 dBm (-9.4 to -6.5 dBm)
+     - -6.2 dBm (-7.7 to -4.8 dBm)
+   * - Hysteresis, tt (corners and crossings)
+     - 2.07 dB (2.02 to 2.15 dB)
+     - 2.07 dB
+     - 2.07 dB
 
 The 1000BASE-LX receive range (-19 to -3 dBm) and the 1000BASE-SX range
-(-17 to 0 dBm) of IEEE 802.3, clause 38, fall inside it. The RSSI current
-is a tenth of the average photocurrent, sourced into an external resistor.
-Figures of nominal-sample runs at tt (``signoff sim``, schematic dcloop,
-tia_input and postamp extracted) are given in the following table.
+(-17 to 0 dBm) of IEEE 802.3, clause 38, fall inside it.
+
+Above its set point the part steps the input stage's gain down by 9.8 dB
+at tt (8.7 dB at slow_cold) in a high-light mode (HL), and back below its
+clear point; HL is low while DONE is low. The set and clear points follow
+the CG bias current, so they move over the corners; the table gives tt and
+the range over the four corners and the four crossings.
+
+RSSI transfer
+-------------
+
+The RSSI current is a tenth of the average photocurrent, sourced into an
+external resistor (10 kOhm on the benches, 0.6 V at 600 uA). Its error,
+10 log10(10 RSSI / average), is at most 1 dB from 20 to 600 uA over the
+corners and 10 mismatch samples each. At low light the current that the
+INP sink carries in the dark, from the hold point and the search's
+residual, reads as light, so the error grows below 20 uA.
+
+.. image:: curve_rssi.png
+
+Overload
+--------
+
+The 600 uA pattern at ER 9 dB swings the output to the postamp's limits
+in HL, with the eye about a zero threshold open over most of the bit.
+
+.. image:: curve_eye_600ua.png
+
+Figures of the CI run of commit 9290ba5 (tia_input and postamp extracted,
+the other blocks schematic), worst over the corners and, where the row
+asks for them, 10 mismatch samples:
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - tt
+     - Worst
+     - Where
    * - RSSI error, 20 to 600 uA of DC light
-     - 0.49 dB
-   * - RSSI error at 6 uA
-     - 1.04 dB
-   * - 11 uA eye about zero, PRBS7, ER 9 dB: opening
-     - 58.8 mV
-   * - 600 uA eye about zero: opening, width
-     - 1081 mV, 0.95 UI
-   * - Lowest reverse bias in the 600 uA eye
-     - 1.00 V
+     - 0.95 dB
+     - fast_cold, sample 4
+   * - RSSI error at 6 uA (stretch, 1.5 dB)
+     - 2.01 dB
+     - fast_cold, sample 4
    * - RSSI over the 600 uA pattern against DC
-     - 0.18 dB
-   * - Power with 600 uA of light, photocurrent included
-     - 7.61 mW
+     - 0.24 dB
+     - slow_cold
+   * - Eyes at 11, 150 and 600 uA about zero: opening, width
+     - 51.9 mV, 0.975 UI
+     - fast_cold, tt
+   * - Lowest reverse bias in those eyes
+     - 0.94 V
+     - slow_hot
+   * - Eyes at 0.98 of the set point (LL) and 1.02 of the clear point (HL)
+     - 223 mV, 0.963 UI
+     - fast_cold, slow_hot
+   * - Acquisition after DONE with 600 uA, OUTP - OUTN within 1 mV
+     - 4.62 us (2.75 us at tt)
+     - slow_hot
+   * - Settling after light steps from 100 to 400 uA and back
+     - 4.77 us (2.77 us at tt)
+     - slow_hot
+   * - Changes of HL on each of those steps
+     - 1
+     - every corner
+   * - Lowest reverse bias on those steps (0.8 V, unmet)
+     - 0.74 V
+     - slow_hot
+   * - Supply gain with 600 uA of DC light (-25 dB, unmet)
+     - -24.0 dB
+     - slow_cold, sample 7
+   * - Power at tt, dark, LL
+     - 6.24 mW
+     - tt
+   * - Power at tt, 600 uA of light, HL, photocurrent included
+     - 9.46 mW
+     - tt
 
-At 600 uA the input stage clips on the ones, and passive clamps hold INP.
-At slow_hot the 600 uA eye keeps 0.61 UI and 0.62 V of reverse bias, and
-the RSSI over the pattern moves 1.7 dB from its DC reading, so those rows
-stand open in ``signoff/pending``. A high-light mode with a gain step in
-the input stage is the overload means that follows
-(``doc/notes/high_light_first_cut.rst``).
+The reverse bias on a 10 ns step from 100 to 400 uA falls to 0.74 V for a
+few nanoseconds before HL rises, and the supply gain under 600 uA misses
+its row at slow_cold; both stand open in the project's list of unmet
+items.
 
 7. Calibration logic
 ====================

@@ -429,8 +429,8 @@ so with its best figure.
      - serious
      - Supply gain and saturation margin also run under DC light. The
        sinks, the RSSI copy and the integrating capacitor are referred to
-       VSS. The supply row under light is open at -17.8 dB
-       (``doc/notes/dcloop_light_supply.rst``).
+       VSS. The supply row under light is open at -24.0 dB at slow_cold
+       with HL (CI run of 9290ba5, ``doc/notes/dcloop_light_supply.rst``).
      - light_supply_rejection and light_saturation_margin rows, psr bench,
        every corner, 10 samples.
    * - L2
@@ -441,8 +441,9 @@ so with its best figure.
      - Clamps were chosen over a gain step: a passive low-threshold clamp
        on each input for the ones, and no clamp on OUTP1, because the
        600 uA eye at tt opens 1081 mV and 0.91 UI with the zeros clipped in
-       the postamp. The reverse bias on the ones is still open
-       (``doc/notes/dcloop_clamps.rst``).
+       the postamp. The clamps did not hold the reverse bias at slow_hot
+       (``doc/notes/dcloop_clamps.rst``), and HL, a gain step, replaced
+       them: the eyes keep 0.975 UI and 0.942 V at slow_hot (CI run of 9290ba5).
      - light_eye_opening, light_eye_width and light_eye_reverse_bias rows,
        eye bench, every corner and crossing; rssi_pattern row.
    * - L3
@@ -510,7 +511,8 @@ and what became of them, are given in the table.
      - Degeneration raised the output resistance by about 1.5 and the gain
        reached -19.5 to -22 dB. A cascode does not fit, because INP sits
        at 0.38 to 0.40 V at the cold corners and both devices need
-       100 mV of margin. Open in ``signoff/pending``
+       100 mV of margin. With HL the worst is -24.0 dB at slow_cold, 2 of
+       10 samples outside (CI run of 9290ba5). Open in ``signoff/pending``
        (``doc/notes/dcloop_light_supply.rst``).
      - light_supply_rejection row, psr bench.
    * - V3
@@ -520,7 +522,8 @@ and what became of them, are given in the table.
      - 2 pF now holds the gate line, and the clamps are twice as wide.
        The lowest reverse bias in the 600 uA eye is still 0.58 V at
        slow_hot, because the clipped chain moves the loop's balance (V4).
-       Open in ``signoff/pending`` (``doc/notes/dcloop_clamps.rst``).
+       HL replaced the clamps: the eye runs keep 0.942 V at slow_hot and
+       0.896 V at the slowest crossing (CI run of 9290ba5).
      - light_eye_reverse_bias row, eye bench, corners and crossings.
    * - V4
      - The clipping at 600 uA is asymmetric, so the loop's balance under
@@ -531,7 +534,9 @@ and what became of them, are given in the table.
      - None within clamps: only a gain step in a high-light mode keeps the
        chain linear at 600 uA on 1.62 V, because the CG current swings
        by plus or minus 0.47 mA and RD would have to be under about
-       650 Ohm. Open in ``signoff/pending``.
+       650 Ohm. HL is that gain step: the RSSI over the 600 uA pattern
+       moves 0.24 dB at most (slow_cold), and the eyes keep 0.975 UI or more
+       at every corner (CI run of 9290ba5).
      - rssi_pattern and light_eye rows, eye bench.
    * - V5
      - 150 uA at fast_cold: the regular-threshold integrator pair leaves
@@ -558,9 +563,11 @@ short checks of the nominal sample with HL emulated. A first cut of HL
 was then built and drawn, and is not in the netlists, because it broke two
 crossing rows (``doc/notes/high_light_first_cut.rst``). A second cut on
 the whole core met the eye, RSSI-pattern, HL-change and step rows at every
-corner and failed the offset after calibration at slow_cold, so it is not
-in the netlists either (``doc/notes/high_light_second_cut.rst``). The table
-gives the five faults found.
+corner and failed the offset after calibration at slow_cold
+(``doc/notes/high_light_second_cut.rst``). The third cut, with the landed
+hold reference restored, is in the netlists
+(``doc/notes/high_light_third_cut.rst``). The table gives the five faults
+found and the figures of the third cut (CI run of 9290ba5).
 
 .. list-table::
    :header-rows: 1
@@ -578,40 +585,46 @@ gives the five faults found.
        above 484 uA average, and LL already clips above 232 uA at
        slow_cold.
      - blocking
-     - The first cut gave each CG device 596 uA at slow_cold and kept the
-       600 uA eye at 0.94 UI and 0.88 V at slow_hot. Open until a cut
-       lands (``signoff/pending``).
+     - HL sinks switched at their gates give each CG device 583 uA at
+       slow_cold (tia_input modes bench, ``doc/notes/tia_high_light.rst``).
+       The eyes keep 0.975 UI and 0.942 V at slow_hot (CI run of
+       9290ba5).
      - light_eye rows at 600 uA, every corner and crossing.
    * - H2
      - VBCG comes from a replica at the LL density, so doubling the CG
        current lowers INP by 34 to 48 mV and takes the sink margins under
        100 mV.
      - serious
-     - The first cut split the replica one to three. Its 1 um fingers
-       raised VBCG and took the bias source to 41.7 mV at a crossing, so
-       the next cut keeps 2 um fingers. Open.
+     - The replica is split one to three in 2 um fingers; 1 um fingers
+       raised VBCG and took the bias source to 41.7 mV at a crossing in
+       the first cut. The dark saturation margin is 110.6 mV at slow_cold,
+       sample 6.
      - saturation_margin rows, corners and crossings.
    * - H3
      - A 40 um switch on the RD twin takes the stage bandwidth at slow_hot
        from 721 to 629 MHz.
      - serious
-     - The first cut's 8 um switch was not enough. The drawn risers to the
-       twins took the chain to 593 MHz at a crossing. Open.
+     - A 10 um switch with the twin above RD, and the twins one row
+       closer to the sinks. The stage keeps 763 MHz at slow_hot against
+       800 and the chain 655 MHz against the 700 aimed at, both open in
+       ``signoff/pending``; the locked 600 MHz row is met.
      - stage_bandwidth row of tia_input; bandwidth rows.
    * - H4
      - The integrator slews at 16 mV/us, so a step from 100 to 400 uA
        settles in 13.5 us and the acquisition after DONE with 600 uA takes
        about 24 us.
      - serious
-     - The first cut's boost on the averaged outputs gave 3.3 us of
-       acquisition at tt and 6.6 us at slow_hot. Open.
-     - rows of the HL steps and the acquisition (``signoff/pending``).
+     - A slew boost on the averaged outputs, and one more tail unit in
+       HL. The steps settle in 4.77 us and the acquisition in 4.62 us at
+       slow_hot.
+     - hl_step_settle, hl_acquisition and hl_changes rows, hl bench, every
+       corner; the fault ``hl_hysteresis_inverted``.
    * - H5
      - In HL the supply gain under 600 uA falls by 4 dB only, because the
        INP sink's output conductance is the cause.
      - serious
-     - The first cut gave -28.0 dB at slow_hot (nominal). Open with the
-       light_supply_rejection row.
+     - None beyond the degeneration: -24.0 dB at slow_cold, 2 of 10
+       samples outside. Open with the light_supply_rejection row.
      - light_supply_rejection row, 10 samples.
 
 10. Review of the landed light mode
@@ -636,15 +649,18 @@ faults found.
      - The loop took the chain bandwidth at slow_hot from 736 to 651 MHz,
        mostly through the 120 um passive clamps on INP and INN.
      - serious
-     - The clamps stay until HL lands, because they are the overload
-       means without it. Open.
+     - HL took the clamps' place, and they are gone. The chain keeps
+       655 MHz at slow_hot (CI run of 9290ba5) against the 700 MHz aimed at, open in
+       ``signoff/pending``.
      - bandwidth row.
    * - M2
      - The release from the hold moved the output, and the offset after
        calibration reached 14.4 mV at fast_cold, sample 6.
      - serious
-     - The first cut kept the input hold amplifier on after DONE (7.1 mV
-       at fast_cold, nominal). Open with HL.
+     - The input hold amplifier stays on after DONE, and the hold charges
+       through a limit on a small gate, so the reference line settles
+       before the search. The worst offset is 7.36 mV (fast_cold,
+       sample 7, CI run of 9290ba5), against 8 mV aimed at.
      - offset row, link bench, 10 samples.
    * - M3
      - CI took 116 min 54 s on 2 cores, 37 minutes of it in faults, 30 of
@@ -665,15 +681,19 @@ faults found.
      - The RSSI still drifted when the 600 uA eye was read, and after
        DONE with 600 uA the output sat 0.5 V off centre for microseconds.
      - serious
-     - The eye bench reports how far the RSSI, averaged over each pattern,
-       moved over the microsecond before the 600 uA eye (rssi_hold_db). The
-       eye is not yet gated on it, and the boost is in the first cut of HL
-       only. Open.
-     - eye bench; pending rows of the RSSI hold and the acquisition.
+     - The 600 uA eye is read only once the RSSI, averaged over each
+       pattern, held within 0.1 dB over the microsecond before it, and the
+       measure fails where it did not. The slew boost acquires 600 uA in
+       4.62 us at slow_hot (CI run of 9290ba5).
+     - light_eye rows (the RSSI hold gate), rssi_pattern and
+       hl_acquisition rows.
    * - M6
      - The RSSI copy's fingers and drain voltage differed from the sink's,
        so the copy ratio was 1.19 at 20 uA and 1.24 at 6 uA at fast_cold.
      - serious
-     - The first cut made the copy a unit of the sink with its drain held
-       at V(INP) (0.34 to 0.88 dB over the corners, nominal). Open with HL.
+     - The copy is a unit of the sink with its drain held at V(INP), and
+       the RSSI mirror is at l = 8 against its drains' difference. The
+       worst error is 0.947 dB at fast_cold, sample 4; at 6 uA the dark
+       current of the INP sink leaves 2.01 dB against the 1.5 dB stretch
+       (CI run of 9290ba5, ``doc/notes/high_light_third_cut.rst``).
      - rssi and rssi_low rows, 10 samples.

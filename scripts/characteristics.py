@@ -78,6 +78,9 @@ def values(run, row):
         else:
             pattern = corner
         folders = glob.glob(os.path.join(run, "spec", bench, pattern))
+        if row.get("samples"):
+            folders = [folder for folder in folders
+                       if int(folder.rsplit("_", 1)[1]) <= row["samples"]]
         if not folders:
             raise TableError(f"{run}: no {bench} run at {corner} for {row['name']}")
         found[corner] = [figure(folder, name) for folder in folders]

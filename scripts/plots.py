@@ -91,15 +91,16 @@ def supply_gain(run):
 # Light runs
 # ----------------------------------------------------------------------------
 
-def rssi_transfer(run):
-    """RSSI of the nominal sample against the average photocurrent, psr deck."""
+def rssi_transfer(run, count=10):
+    """RSSI against the average photocurrent, psr deck, the first samples of each corner."""
     _, axes = plt.subplots(figsize=SIZE)
     for corner in CORNERS:
-        levels = post.light_table(os.path.join(spec_folder(run, "psr", corner), "light.txt"), 3)
-        light = np.array(sorted(level for level in levels if level > 0))
-        rssi = np.array([levels[level][1] for level in light])
-        axes.loglog(1e6 * light, 1e6 * post.RSSI_RATIO * rssi, "o-", markersize=3,
-                    color=COLOURS[corner], label=corner)
+        for index, folder in enumerate(samples(run, "psr", corner)[:count]):
+            levels = post.light_table(os.path.join(folder, "light.txt"), 3)
+            light = np.array(sorted(level for level in levels if level > 0))
+            rssi = np.array([levels[level][1] for level in light])
+            axes.loglog(1e6 * light, 1e6 * post.RSSI_RATIO * rssi, color=COLOURS[corner],
+                        linewidth=0.6, label=f"{corner}, {count} samples" if index == 0 else None)
     ideal = np.array([5e-6, 700e-6])
     axes.loglog(1e6 * ideal, 1e6 * ideal, color="grey", linestyle="--", linewidth=0.8, label="ideal")
     finish(axes, "curve_rssi.png", "Average photocurrent (uA)",

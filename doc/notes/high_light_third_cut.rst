@@ -166,6 +166,10 @@ corner, commit 8ef7691 (branch hl2-hold), tia_input and postamp extracted:
      - 655 MHz
      - slow_hot
 
+The CI run of commit 9290ba5 gave the same figures, but for the offset
+after calibration, 7.36 mV at fast_cold, sample 7, after the link bench's
+step changed (section 6).
+
 5. Reverse bias on the light step
 =================================
 
@@ -178,3 +182,23 @@ at 210.6 ns. With the amplifier's tail at 20 uA instead of 10 the figure
 was 0.742 V (``hl`` bench, slow_hot), so the tail current is not
 what sets it. A lower trip point was not tried. The row stays unmet at
 0.741 V.
+
+6. Cost of the benches
+======================
+
+With the high-light mode every bench that simulates the whole core took
+longer, and a two-core CI run was on course to take about 93 minutes
+against 90. The link and eye benches now put a grid of time points every
+25 ps (50 ps for the 600 uA eye) over the bits that they read, and leave
+the step elsewhere to the simulator, and the comparator trials of the
+comparator bench and the model deck are read 4.5 ns after the strobe
+rises instead of 19.5 ns. The comparator offsets of four samples at
+fast_cold and the model's comparator offset did not move. The eye
+figures at tt, slow_hot and ss_1v62_hot_rclow moved by 4.3 mV at most in
+the openings, one step of 0.0125 UI in the widths and 1 mV in the reverse
+bias. The link at tt kept its figures within 0.3 mV, and nine of ten
+samples at fast_cold kept their offset within 0.3 mV, but fast_cold
+sample 7 moved from 4.90 to 7.36 mV (``signoff sim`` of the link bench
+before the change against the CI run of commit 9290ba5). That sample's
+search or release therefore depends on the step, and the offset row's
+7.36 mV is read with the coarser one.

@@ -33,75 +33,81 @@ the code.
 
 ## 1. Results
 
-The figures in this section come from the CI run of commit 3f34337, before
-the DC loop of section 6 was added to the core. The DC loop adds input
-capacitance and bias loads, so some of these figures have moved. The CI
-run with the loop in place is not yet recorded here, and the light rows
-are not yet in this table (listed in `signoff/pending`).
+The figures in this section come from the CI run of commit 9290ba5 on a
+clean clone (2026-12-25, two cores), whose `signoff run` ended SIGNOFF
+OPEN on `signoff/jeltia.toml` with only listed misses, SIGNOFF PASS on
+`signoff/crossings.toml` and `signoff/postamp.toml`, and SIGNOFF OPEN on
+`signoff/tia_input.toml`. tia_input and postamp are drawn, and every bench
+simulates their netlists extracted by Magic (capacitance). The bias,
+buffer, DAC, comparator and DC loop are schematic netlists with estimated
+loads of the routes between blocks. Only the model rows come from the
+model, whose parameters are simulated in the same run on the same
+netlists. The datasheet, `doc/datasheet.rst`, gives the optical range
+and the curves.
 
 The table below gives the worst figure over the corners (tt, slow_hot,
 slow_cold, fast_cold) and, where the row asks for it, over the fixed-seed
-mismatch samples. Every figure comes from `signoff run signoff/jeltia.toml`
-in the CI run of commit 3f34337 on a clean clone (2026-12-24), which ended
-SIGNOFF PASS. tia_input and postamp are drawn, and every bench simulates
-their netlists extracted by Magic (capacitance). The bias, buffer, DAC and
-comparator are schematic netlists with estimated loads of the routes
-between blocks, as the specification draws only the input stage and the
-postamp. Only the three model rows come from the model, whose parameters
-are simulated in the same run on the same netlists. The datasheet,
-`doc/datasheet.rst`, gives minimum, typical and maximum of every row from
-the same run, with the curves and the application notes.
+mismatch samples.
 
 | Row                                  | Limit          | Worst       | Where                 | Status  |
 |--------------------------------------|----------------|-------------|-----------------------|---------|
-| Transimpedance at 100 MHz            | 64 dBOhm min   | 70.3 dBOhm  | fast_cold             | met     |
-| Bandwidth (-3 dB)                    | 600 MHz min    | 736 MHz     | slow_hot              | met     |
-| Input-referred noise, 1 MHz to 1 GHz | 450 nA max     | 288 nA      | slow_hot              | met     |
-| Supply to differential output, at each sample's calibrated code | -25 dB max | -31.8 dB | slow_cold, sample 1 | met |
-| Step overshoot (OUTP-OUTN, INP-INN)  | 10 % max       | 4.2 %       | slow_hot              | met     |
-| Bias start-up on the whole core, 10 ns and 10 us ramps | 300 ns max | 202 ns | slow_cold, 10 ns ramp | met |
-| Eye height at tt (function_typical)  | 20 mV min      | 74.2 mV     | tt                    | met     |
-| Eye height, 10 samples a corner      | 20 mV min      | 61.2 mV     | fast_cold, sample 1   | met     |
-| Offset after calibration             | 15 mV max      | 6.1 mV      | slow_hot, sample 2    | met     |
-| Offset before calibration (reported) | none           | 40.5 mV     | over 40 samples       | stretch |
-| Calibration time                     | 64 cycles max  | 42 cycles   | every sample          | met     |
-| Power at tt                          | 14 mW max      | 6.18 mW     | tt                    | met     |
-| Noise, stretch                       | 350 nA max     | 288 nA      | slow_hot              | met     |
-| Model bandwidth against the transistor chain | 10 % max | 2.8 %  | slow_hot              | met     |
-| Model calibration residual, 10000 offsets a sample | 15 mV max | 8.9 mV | slow_hot, sample 5 | met |
-| Model sensitivity at 1e-12, stretch  | 5 uA pp max    | 5.87 uA pp  | tt (4.73 at slow_cold) | missed, stretch |
-| Logic bench failures                 | 0              | 0 of 112126 checks | one run        | met     |
-| Reset test, unknown outputs          | 0              | 0 of 2784 edges | one run           | met     |
-| Route violations of cal_sar          | 0              | 0           | stock flow, sky130_fd_sc_hd | met |
-| Setup slack, slow and fast, 5 % derate | 0 ns min     | 6.74 ns     | slow (ss, 100 C)      | met     |
-| Hold slack, slow and fast, 5 % derate  | 0 ns min     | 0.21 ns     | fast (ff, -40 C)      | met     |
+| Differential transimpedance at 100 MHz, photodiode on INP | 64 dBOhm min | 70.2 dBOhm | fast_cold | met |
+| -3 dB bandwidth, first fall of 3 dB below the 100 MHz transimpedance | 600 MHz min | 655 MHz | slow_hot | met |
+| Output noise from 1 MHz to 1 GHz over the 100 MHz transimpedance, DAC at mid-code | 450 nA max | 287 nA | slow_hot | met |
+| Largest VDD to differential output gain from 1 MHz to 200 MHz | -25 dB max | -28.4 dB | slow_cold, sample 16 | met |
+| Largest overshoot of OUTP-OUTN and of INP-INN for a 20 uA photocurrent step into INP | 10 % max | 4.22 % | slow_hot | met |
+| Every bias branch current within 1% of final after the supply ramp ends, 10 ns and 10 us ramps | 300 ns max | 203 ns | slow_cold ramp_ns=10 | met |
+| Eye height after power-up and calibration, PRBS7 at 1.25 Gb/s, 20 uA pp | 20 mV min | 72.2 mV | tt | met |
+| Eye height after power-up and calibration, PRBS7 at 1.25 Gb/s, 20 uA pp | 20 mV min | 57.6 mV | fast_cold, sample 1 | met |
+| Differential output offset after calibration, comparator offset included | 15 mV max | 7.36 mV | fast_cold, sample 7 | met |
+| 50 MHz clock cycles from reset release to calibration done | 64 cycles max | 42 cycles | tt, sample 1 | met |
+| Supply power after calibration, no light | 14 mW max | 6.24 mW | tt | met |
+| Model bandwidth against the transistor netlist at the same corner | 10 % max | 3.94 % | slow_hot | met |
+| Worst residual offset of 10000 model calibrations across the DAC range, comparator noise included | 15 mV max | 9.45 mV | slow_hot, sample 8 | met |
+| Self-checking bench of the calibration logic around the front-end model | 0 failures max | 0 failures | tt | met |
+| Outputs left unknown after reset in Icarus | 0 outputs max | 0 outputs | tt | met |
+| Detailed-route violations of the calibration logic on sky130_fd_sc_hd | 0 violations max | 0 violations | tt | met |
+| Worst setup slack at the slow and fast corners, 5% derate, 50 MHz | 0 ns min | 6.74 ns | tt | met |
+| Worst hold slack at the slow and fast corners, 5% derate | 0 ns min | 0.214 ns | tt | met |
+| Input-referred noise, stretch goal | 350 nA max | 287 nA | slow_hot | met, stretch |
+| Offset before calibration, reported | none | 52.2 mV | over 40 samples | reported |
+| Model sensitivity at 1e-12, PRBS7, stretch | 5 uA pp max | 5.80 uA pp | slow_hot | missed, stretch |
+| Plain stage without Cc, transimpedance and noise, reported | none | 71.7 dBOhm, 297 nA | tt | reported |
 
-The project adds rows of its own, in the same run. The first two hold a
-code trimmed at the corner's temperature and kept at the other end of
--40 to 85 C.
+The project adds rows of its own, in the same run (the light rows are in
+section 6).
 
-| Row                                    | Limit       | Worst     | Where                 |
-|----------------------------------------|-------------|-----------|-----------------------|
-| Offset at a held code                  | 15 mV max   | 11.6 mV   | slow_cold, sample 1   |
-| Supply gain at a held code             | -25 dB max  | -32.1 dB  | slow_cold, sample 1   |
-| Comparator offset sigma at the core's own output common mode | 3 mV max | 2.0 mV | slow_hot, 10 samples |
-| Comparator decisions at plus and minus 2 mV beyond its offset | all right | all right | every sample |
-| Saturation margin, signal path, bias outputs, DAC sources | 100 mV min | 125 mV | tt, sample 3 |
+| Row                                    | Limit       | Worst     | Where                 | Status  |
+|----------------------------------------|-------------|-----------|-----------------------|---------|
+| Comparator offset at the core's own output common mode, over the mismatch samples | 3 mV max | 1.32 mV | slow_hot, sigma of 10 samples | met |
+| Decisions right at 2 mV either side of the sample's own offset, read a cycle after the strobe falls | 1 min | 1  | tt, sample 1 | met |
+| Output offset with the code trimmed at the corner's temperature and held at the other end of -40 to 85 C | 15 mV max | 3.7 mV | slow_cold, sample 6 | met |
+| Largest VDD to differential output gain from 1 MHz to 200 MHz at the held code | -25 dB max | -33.9 dB | slow_hot, sample 3 | met |
+| Smallest \|VDS\| - \|VDSAT\| of the signal path, the bias outputs and the DAC sources, at the calibrated code | 100 mV min | 111 mV | slow_cold, sample 6 | met |
+| Largest step of a DAC bit in the model's table against its binary weight, DONE low and high | 10 % max | 2.24 % | slow_cold | met |
 
-`signoff run signoff/crossings.toml` runs the shortest benches at four
-crossings of process, supply, temperature and passives (slow_cold is a
-corner of the main run). It ends SIGNOFF PASS: saturation margin 57 mV
-against 50 mV (ss, 1.62 V, 85 C, low passives, sample 9), transimpedance
-69.95 dBOhm, bandwidth 702 MHz (ff, 1.62 V, 85 C, high passives), noise
-344 nA, overshoot 4.2 %, start-up 202 ns, and every comparator decision
-right. The full table of the crossings is in `doc/crossings.rst`.
+`signoff run signoff/crossings.toml` runs the shortest benches and the
+light rows at four crossings of process, supply, temperature and passives
+(slow_cold is a corner of the main run). It ends SIGNOFF PASS: saturation margin 52.6 mV against 50 mV
+(ss, 1.62 V, 85 C, low passives, sample 8), transimpedance 69.9 dBOhm,
+bandwidth 627 MHz (ff, 1.62 V, 85 C, high passives), noise 344 nA,
+overshoot 4.24 %, start-up 203 ns, every comparator decision right, and
+the light rows: offsets of 2.92 and 7.40 mV with light after dark and light
+searches, the eyes at 11, 150 and 600 uA at 49.1 mV and 0.963 UI at least,
+their lowest reverse bias 0.896 V (ss, 1.62 V, 85 C, low passives), and the
+eyes at the edges of the HL band at 194 mV and 0.963 UI at least.
+The full table of the crossings is in `doc/crossings.rst`.
 
 The drawn blocks pass their own sign-off, each with one row on the block
 alone with its real loads, extracted: `signoff/tia_input.toml` (stage
-transimpedance 60.8 dBOhm at fast_cold against 60, bandwidth 882 MHz at
-slow_hot against 800) and `signoff/postamp.toml` (gain 10.6 dB against 9,
-bandwidth 4326 MHz against 3500). Both end SIGNOFF PASS with drc, lvs and
-pex.
+transimpedance 60.8 dBOhm at fast_cold against 60; stage bandwidth 763 MHz
+at slow_hot against 800, listed in `signoff/pending`, so it ends SIGNOFF
+OPEN) and `signoff/postamp.toml` (gain 10.6 dB against 9, bandwidth
+4321 MHz against 3500, SIGNOFF PASS). Both pass drc, lvs and pex.
+
+The comparison of the plain stage and the dummy steps below come from
+`signoff sim` runs of an earlier netlist, before the DC loop and the
+high-light mode were added, and have not been rerun since.
 
 The plain stage, the input stage with both Cc and both RG removed and its
 gates on the VBCG line itself, with the same devices, currents, comparator
@@ -130,11 +136,12 @@ sample misses -25 dB, so a 10 % difference is already too much. The make
 target exits with an error for that reason. The datasheet will state the
 matching needed.
 
-Every item that is not met stands in `signoff/pending` with its reason.
-Only the sensitivity stretch row is there: the whole-band noise that a
-slicer sees is about 410 nA, and the model shows that the band limit
-needed for 5 uA pp would take slow_hot below the binding 600 MHz (note
-`doc/notes/sensitivity_stretch.rst`). The design review of the plan and the cases found since
+Every item that is not met stands in `signoff/pending` with its reason:
+the sensitivity and the 6 uA RSSI stretch rows, four light rows of
+`signoff/jeltia.toml` (the bandwidth margin, the reverse bias on the light
+step before HL rises, and the supply gain and the saturation margin under
+600 uA), the stage bandwidth of tia_input, and the link run with light,
+not built yet. The design review of the plan and the cases found since
 are in `doc/design_review.rst`, and each design failure has a short note in
 `doc/notes/`.
 
@@ -158,47 +165,62 @@ under `$FLOW_HOME` with their OpenROAD and Yosys, and the SKY130 PDK under
 `$PDK_ROOT`. Only a last line of SIGNOFF PASS from `signoff run` is signed
 off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
-The whole of `.ci/run` on a clean clone of commit 75f1c24, with an empty
-HOME and under `taskset -c 0,1` (two cores), took 71 min 4 s of wall time
-and 137 core-minutes of user time, and ended green. Of that, the rows of `signoff/crossings.toml` took
-518 s, the rows of `signoff/jeltia.toml` 3495 s and its five planted faults
-190 s, which leaves about a minute for `make test`, `signoff/postamp.toml`
-and `signoff/tia_input.toml`. The search's trials now run on a 50 ps step
-and read the supply from its source, which took the whole run down from
-89 min 58 s (commit 1035cab); the worst figures of the rows still unmet
-came out as in that run. The core-seconds of each bench
-in that run are given below, from `make times RUN="build/signoff/crossings
-build/signoff/jeltia"` (the time from each deck to its log, so each run's
-start-up is counted).
+The whole of `.ci/run` on a clean clone of commit 9290ba5, with an empty
+HOME, `../shared` beside it and under `taskset -c 0,1` (two cores), took
+76 min 7 s of wall time and 146 core-minutes of user time (8759 s), and
+ended green. Of that, the rows of `signoff/crossings.toml` took 512 s, the
+rows of `signoff/jeltia.toml` 3587 s and its six planted faults 393 s,
+`signoff/postamp.toml` 20 s and `signoff/tia_input.toml` 24 s, which leaves
+about a minute for `make test`. The high-light mode added the `hl` bench,
+the set and clear points and two eyes to the eye bench, and a sixth fault.
+Against that, the link and eye benches put a grid of time points over the
+bits that they read instead of a step limit over the whole run, and the
+comparator trials of the comparator bench and the model deck are read
+4.5 ns after the strobe instead of 19.5 ns. Before and after those
+changes, the link at tt (three samples) gave the eye height within 0.3 mV
+and the offset within 0.04 mV; at fast_cold nine of ten samples kept their
+offset within 0.3 mV, but sample 7 moved from 4.90 to 7.36 mV, the worst
+of the offset row in this run, so the release and the search that the link
+simulates are not independent of the step there. The eye bench at tt, slow_hot and
+ss_1v62_hot_rclow gave the openings within 4.3 mV, the widths within one
+step of 0.0125 UI and the reverse bias within 1 mV, and the comparator
+offsets of four samples at fast_cold and the model's comparator offset at
+fast_cold did not move. A CI run of commit 925b4cf, with the grids but
+not the shorter comparator reads, was stopped partway through the rows of
+`signoff/jeltia.toml`, because its bench times put the whole run near 93
+minutes. The core-seconds of each bench in the green run are given below,
+from `make times RUN="build/signoff/crossings build/signoff/jeltia"` (the
+time from each deck to its log, so each run's start-up is counted).
 
 | Configuration | Bench | Runs | Seconds a run | Core-seconds |
 |---|---|---|---|---|
-| crossings | ac | 4 | 8 | 30 |
-| crossings | comparator | 10 | 20 | 196 |
-| crossings | eye | 4 | 122 | 487 |
-| crossings | headroom | 10 | 7 | 72 |
-| crossings | light | 4 | 16 | 64 |
-| crossings | noise | 4 | 1 | 5 |
-| crossings | psr | 4 | 12 | 46 |
-| crossings | startup | 4 | 4 | 17 |
-| crossings | step | 4 | 24 | 98 |
-| jeltia | ac | 4 | 8 | 33 |
-| jeltia | comparator | 40 | 19 | 763 |
-| jeltia | eye | 4 | 101 | 402 |
-| jeltia | flow | 1 | 80 | 80 |
-| jeltia | light | 40 | 13 | 534 |
-| jeltia | lightstep | 4 | 14 | 58 |
-| jeltia | link | 41 | 48 | 1987 |
+| crossings | ac | 4 | 9 | 37 |
+| crossings | comparator | 10 | 15 | 154 |
+| crossings | eye | 4 | 109 | 438 |
+| crossings | headroom | 10 | 8 | 83 |
+| crossings | light | 4 | 18 | 71 |
+| crossings | noise | 4 | 2 | 7 |
+| crossings | psr | 4 | 16 | 64 |
+| crossings | startup | 4 | 5 | 18 |
+| crossings | step | 4 | 29 | 117 |
+| jeltia | ac | 4 | 10 | 40 |
+| jeltia | comparator | 40 | 17 | 671 |
+| jeltia | eye | 4 | 112 | 447 |
+| jeltia | flow | 1 | 87 | 87 |
+| jeltia | hl | 4 | 40 | 162 |
+| jeltia | light | 40 | 22 | 863 |
+| jeltia | lightstep | 4 | 20 | 81 |
+| jeltia | link | 41 | 11 | 443 |
 | jeltia | logic | 1 | 6 | 6 |
-| jeltia | lowcut | 4 | 7 | 27 |
-| jeltia | model | 44 | 41 | 1817 |
-| jeltia | noise | 8 | 2 | 12 |
-| jeltia | plain | 4 | 5 | 22 |
-| jeltia | psr | 81 | 12 | 978 |
+| jeltia | lowcut | 4 | 11 | 45 |
+| jeltia | model | 44 | 56 | 2460 |
+| jeltia | noise | 8 | 2 | 14 |
+| jeltia | plain | 4 | 8 | 31 |
+| jeltia | psr | 81 | 19 | 1527 |
 | jeltia | reset | 1 | 0 | 0 |
-| jeltia | startup | 8 | 11 | 89 |
-| jeltia | step | 4 | 24 | 97 |
-| all | | | | 7923 |
+| jeltia | startup | 8 | 12 | 99 |
+| jeltia | step | 4 | 29 | 115 |
+| all | | | | 8077 |
 
 Records too long for CI are make targets, each writing its table into
 `doc/records/` only when every run of it gave its figures:
@@ -330,53 +352,68 @@ aimed at a row without mismatch samples.
 A DC loop (`spice/dcloop.spice`) removes the average photocurrent of the
 1000BASE-LX and -SX receive range (about 11 to 600 uA at 0.9 and 0.6 A/W)
 and reports it at the port RSSI, a tenth of the INP sink's current sourced
-into an external resistor (10 kOhm on the benches). One integrator of
-OUTP - OUTN (a low-threshold PMOS pair in weak inversion on 10 pF to VSS)
-drives a degenerated low-threshold NMOS sink on INP, and through a starved
-twin of that sink a sink of up to about 100 uA on INN, so only one of them
+into an external resistor (10 kOhm on the benches). One integrator of the
+averaged OUTP - OUTN (a low-threshold PMOS pair in weak inversion on 10 pF
+to VSS, with a slew boost outside a band of about 60 mV) drives a
+degenerated low-threshold NMOS sink on INP, and through a starved twin of
+that sink a sink of up to about 100 uA on INN, so only one of them
 conducts. While DONE is low the integrator is off, a limited charge holds
 its node where the INP sink carries about 0.5 uA, and an amplifier holds
-INP with its own NMOS against the ones of the brightest light. Passive
-low-threshold clamps, whose gate line is held by 2 pF, take the ones of an
-overload. Clamps were chosen over a gain step, and the design review
-(`doc/design_review.rst`, section 8) records why the brightest eye still
-clips. The RSSI reads the light only after a search in the dark, and a host
-requests a new search with RST_N. The model covers the dark mode only.
+INP with its own NMOS against the ones of the brightest light.
 
-The figures below come from schematic dcloop runs with tia_input and
-postamp extracted (`signoff sim`, nominal sample unless a sample count is
-given), not from a whole CI run of this netlist.
+The overload means is a gain step, the high-light mode (HL). A detector on
+a twentieth of the INP sink current, with thresholds mirrored from the CG
+sink reference, raises HL above its set point and lowers it below its
+clear point; HL is held low while DONE is low. In HL a second pair of
+sinks, switched at their gates, doubles the CG current, twins behind PMOS
+switches keep OUTP1 and OUTN1 at their DC level, a quarter of the VBCG
+replica is switched off, and one more unit of integrator tail holds the
+loop's speed. The stage's transimpedance steps down by 9.8 dB at tt and
+8.7 dB at slow_cold (`doc/notes/tia_high_light.rst`). The history of the
+cuts is in `doc/notes/high_light_first_cut.rst`,
+`doc/notes/high_light_second_cut.rst` and
+`doc/notes/high_light_third_cut.rst`, and the design review
+(`doc/design_review.rst`, sections 7 to 10) gives the faults found and the
+rows that cover them. The RSSI reads the light only after a search in the
+dark, and a host requests a new search with RST_N. The model covers the
+dark mode only.
 
-| Figure                                             | Value                | Corner            |
-|----------------------------------------------------|----------------------|-------------------|
-| Offset after calibration, link, 5 samples          | 1.1 to 9.2 mV        | slow_cold         |
-| Offset after calibration, link, 3 samples          | 2.0 to 13.4 mV       | fast_cold         |
-| Offset with 0 to 600 uA of light, 3 samples        | 3.9 to 5.8 mV        | slow_hot          |
-| Low corner at 600 uA, and peaking                  | 745 kHz, 0.68 dB     | fast_cold         |
-| Settling after a 10 % light step                   | 2.6 us               | slow_cold         |
-| Photodiode reverse bias, DONE low, 1.1 mA          | 0.98 V               | slow_hot          |
-| 600 uA eye about zero                              | 1081 mV, 0.91 UI     | tt (earlier netlist) |
+The figures below come from the same CI run of commit 9290ba5, tia_input
+and postamp extracted, the other blocks schematic.
 
-A high-light mode with a gain step in the input stage is the overload
-means that follows. Its first cut was built, drawn and simulated (600 uA
-eye at slow_hot 0.94 UI and 0.88 V of reverse bias, nominal sample), but
-it took the crossing bandwidth to 593 MHz and the margin of the VBCG source
-to 41.7 mV, so it is not in the netlists
-(`doc/notes/high_light_first_cut.rst`). A second cut on the whole core
-(`doc/notes/high_light_second_cut.rst`, with `doc/notes/tia_high_light.rst`
-and `doc/notes/dcloop_high_light.rst`) kept the 600 uA eye at 0.96 UI and
-0.94 V of reverse bias and the RSSI over the pattern within 0.23 dB at every
-corner, but the offset after calibration reached 258 mV at slow_cold, so it
-is not in the netlists either. Those figures come from `signoff run
-signoff/jeltia.toml` of that cut (commit a6a8113, kept on a local branch)
-on eight cores, with tia_input and postamp extracted and the other blocks
-schematic. The datasheet's section 6 gives
-the optical range. The rows still open are listed in `signoff/pending`
-with their figures.
+| Row                                                        | Limit        | Worst       | Where                | Status  |
+|------------------------------------------------------------|--------------|-------------|----------------------|---------|
+| Output offset with 0, 11 and 600 uA of DC light, after a search in the dark | 15 mV max | 3.97 mV | slow_hot, sample 10 | met |
+| Output offset after a search with 45 or 600 uA of light, light on and then off | 15 mV max | 4.67 mV | slow_hot, sample 9 | met |
+| Photodiode reverse bias VDD - V(INP) with DONE low and 1.1 mA of light | 0.8 V min | 0.848 V | slow_hot, sample 7 | met |
+| Eye about a zero threshold, PRBS7 at ER 9 dB, 11, 150 and 600 uA average | 20 mV min | 51.9 mV | fast_cold | met |
+| Eye width about a zero threshold, PRBS7 at ER 9 dB, 11, 150 and 600 uA average | 0.75 UI min | 0.975 UI | tt | met |
+| Lowest photodiode reverse bias VDD - V(INP) in the eye runs | 0.8 V min | 0.942 V | slow_hot | met |
+| Low corner of the transimpedance at 11 and 600 uA of DC light, the higher | 1000 kHz max | 441 kHz | fast_cold | met |
+| Rise of the transimpedance over its 100 MHz value below 10 MHz | 1 dB max | 0.99 dB | fast_cold | met |
+| Phase of the transimpedance at the low corner, the lower of 11 and 600 uA | 20 degrees min | 46.6 degrees | slow_hot | met |
+| Phase at the low corner, the higher of 11 and 600 uA; a first-order high pass leads by 90 degrees at most | 90 degrees max | 52.6 degrees | fast_cold | met |
+| OUTP - OUTN within 1 mV after a 10 % light step at 150 and 600 uA | 5 us max | 3.48 us | slow_hot | met |
+| Bandwidth with a margin of 100 MHz over the locked row, for the drawings still to come | 700 MHz min | 655 MHz | slow_hot | missed |
+| Output offset after calibration with a margin of 7 mV under the locked row | 8 mV max | 7.36 mV | fast_cold, sample 7 | met |
+| Eye about zero in LL at 0.98 of the HL set point and in HL at 1.02 of its clear point, PRBS7 at ER 9 dB | 20 mV min | 223 mV | fast_cold | met |
+| Eye width about zero in LL at 0.98 of the set point and in HL at 1.02 of the clear point | 0.75 UI min | 0.963 UI | slow_hot | met |
+| Changes of HL on a light step from 100 to 400 uA | exactly 1 | 1  | tt | met |
+| Changes of HL on the step back from 400 to 100 uA | exactly 1 | 1  | tt | met |
+| OUTP - OUTN within 1 mV after the steps from 100 to 400 uA and back, 10 ns edges | 5 us max | 4.77 us | slow_hot | met |
+| OUTP - OUTN within 1 mV after DONE rises at the end of a search with 600 uA of light | 10 us max | 4.62 us | slow_hot | met |
+| Lowest photodiode reverse bias VDD - V(INP) over those steps and the acquisition | 0.8 V min | 0.741 V | slow_hot | missed |
+| RSSI error, 10 log10(10 RSSI / average), 20 to 600 uA of DC light | 1 dB max | 0.947 dB | fast_cold, sample 4 | met |
+| RSSI error at 6 uA of DC light (stretch) | 1.5 dB max | 2.01 dB | fast_cold, sample 4 | missed, stretch |
+| RSSI averaged over the 600 uA PRBS7 against its DC reading | 0.5 dB max | 0.239 dB | slow_cold | met |
+| Largest VDD to differential output gain from 1 MHz to 200 MHz with 600 uA of DC light | -25 dB max | -24 dB | slow_cold, sample 7 | missed |
+| Smallest \|VDS\| - \|VDSAT\| of the signal path, bias outputs, DAC sources and DC loop, 11, 150 and 600 uA | 100 mV min | 53.6 mV | slow_hot, sample 9 | missed |
+| Output noise from 1 MHz to 1 GHz over the 100 MHz transimpedance, 11 uA of light, DAC at mid-code | 450 nA max | 292 nA | slow_hot light_ua=11 | met |
+| Power from the supply with 600 uA of DC light, photocurrent included | 14 mW max | 9.46 mW | tt | met |
 
-The project rows added with the faults' new aims are met in the two-core
-CI run of commit 1035cab (tia_input and postamp extracted, the other blocks
-schematic, nominal sample): the model's DAC bits lie within 0.60 to 2.24 %
-of their binary weights over the four corners against 10 %, the power with
-600 uA of light is 7.61 mW at tt against 14 mW, and the higher phase at the
-low corner is 49.4 to 50.5 degrees against 90.
+The set and clear points of HL, read by the eye bench, are a set point of
+230 uA and a clear point of 143 uA of average photocurrent at tt (2.07 dB of hysteresis), and
+169 to 320 uA and 103 to 201 uA over the corners and crossings (2.02 to
+2.15 dB).
+The datasheet's section 6 gives them in optical power. The rows still
+open are listed in `signoff/pending` with their figures and reasons.
