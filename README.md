@@ -334,18 +334,23 @@ run one corner at a time with `signoff sim signoff/jeltia.toml BENCH
 --corner CORNER`, and the kT/C deck also runs under pytest
 (`tests/test_ktc.py`), which checks it against kT/C within 2 %.
 
-Six faults are planted as patches in `tests/faults/` and run by
-signoff: the DC loop's integrator inputs exchanged (aimed at the
-light_phase row; the loop rails and the phase at the bottom of the sweep is
-0 degrees at slow_hot), the coupling capacitors returned to their own
-sources in the netlist and the drawing alike (aimed at the bandwidth row,
-211 MHz at slow_hot), the bias start-up pull-down left out (startup row,
-2100 ns), bit 4 of the DAC built with half its cells (the model's
-dac_bit_weight row, which has no samples: 45 % at fast_cold against 10 %),
-the next trial bit of cal_sar never set (logic_bench row, 20797 failures),
-and one Cc drawn with its plates exchanged (caught by lvs of tia_input).
-Every fault runs alone and reruns its row at every corner, so each is
-aimed at a row without mismatch samples.
+Seven faults are planted as patches in `tests/faults/` and run by
+signoff; the figures under each come from the CI run of commit 9290ba5
+(extracted tia_input and postamp, the model for the DAC fault). In
+`signoff/jeltia.toml`: the DC loop's averaging resistors exchanged, so the
+loop's sense is reversed (aimed at the light_phase row; the loop rails and
+the phase at the bottom of the sweep is 0 degrees at every corner), the
+hysteresis switch of the HL detector driven by HL instead of its
+complement (hl_changes_up row, 3 to 9 changes against exactly 1), the
+coupling capacitors returned to their own sources in the netlist and the
+drawing alike (bandwidth row, 188 MHz at slow_hot), the bias start-up
+pull-down left out (startup row, 2100 ns), bit 4 of the DAC built with
+half its cells (the model's dac_bit_weight row, which has no samples:
+45 % at slow_cold against 10 %) and the next trial bit of cal_sar never
+set (logic_bench row, 20797 failures). In `signoff/tia_input.toml`: one
+Cc drawn with its plates exchanged (caught by lvs). Every fault runs alone
+and reruns its row at every corner, so each is aimed at a row without
+mismatch samples.
 
 ## 6. Light
 
