@@ -241,7 +241,10 @@ sequence is shown in the following table.
    * - 42
      - Bit 0 decided, DONE rises and the half unit moves to ION
 
-Data may be sent once DONE is high. A reset during the search returns the
+Data may be sent once DONE is high. The DC loop then centres the output
+about zero once light arrives, and near the bottom of the range this takes
+longer than the acquisition with 600 uA in section 6, so a receiver that
+slices at zero must wait for it. A reset during the search returns the
 code to mid-code, STROBE and DONE low, and restarts the sequence on release.
 
 5.4 What the cross-coupling buys

@@ -402,6 +402,13 @@ unless a command is named.
        model takes the current as j omega dC (vdd - vcm).
      - ``make dummy-steps``: model within 0.3 dB of the psr bench from
        180 to 220 fF; ``tests/test_model.py``.
+   * - F6
+     - Light arriving after DONE near the range's bottom centres slower
+       than at 600 uA: below the boost's 60 mV only the integrator drives
+       the INP sink, weakest there.
+     - minor
+     - Datasheet section 5.3 says so.
+     - None; the acquisition row reads 600 uA.
 
 7. Review of the light mode
 ===========================
